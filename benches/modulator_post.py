@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# modulator_post.py  Decimated means, power and start-up of the modulator runs
+# ==============================================================================
+"""Reads the two DC runs that modulator.sp wrote into $SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure import MeasureError                                   # noqa: E402
+from measure.bitstream import dc_error_pct, sample_bits, sinc3     # noqa: E402
+from measure.power import average_power                            # noqa: E402
+from measure.waves import read_wrdata                              # noqa: E402
+from measure.worst import worst                                    # noqa: E402
+
+CLOCK_S        = 195.3125e-9
+CLOCKS         = 300
+STARTUP_CLOCKS = 40
+DECIMATION     = 64
+CMFB_BAND_V    = 1e-3
+
+NODES = ["v(bs)", "i(vavdd)", "i(vdvdd)", "v(avdd)", "v(dvdd)",
+         "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)",
+         "v(xdut.xint1.s1p)", "v(xdut.xint1.s1n)", "v(xdut.xint2.s2p)", "v(xdut.xint2.s2n)",
+         "v(xdut.xdac.dp)", "v(xdut.xdac.dn)"]
+
+
+def at(wave, time, instants):
+    return np.interp(instants, time, wave)
+
+
+def settle_clock(common_mode):
+    """First clock after which the common mode stays within the band of its final value."""
+    final = np.mean(common_mode[-40:])
+    outside = np.nonzero(np.abs(common_mode - final) > CMFB_BAND_V)[0]
+    return 0 if outside.size == 0 else int(outside[-1]) + 1
+
+
+def overlap_ns(time, first, second, threshold):
+    both = (first > threshold) & (second > threshold)
+    return 1e9 * float(np.sum(np.diff(time) * both[:-1]))
+
+
+def run_figures(path, u):
+    waves = read_wrdata(path, NODES)
+    time = waves["time"]
+    clocks = np.arange(CLOCKS)
+    supply = float(np.median(waves["v(avdd)"]))
+
+    # bitstream, sampled in phase 2 while the latch holds
+    bits = sample_bits(time, waves["v(bs)"], (clocks + 0.75) * CLOCK_S, supply / 2)
+    outputs, starts = sinc3(bits, DECIMATION, first_clock=STARTUP_CLOCKS)
+    error = dc_error_pct(outputs, u)
+
+    # supply power after start-up
+    window = (STARTUP_CLOCKS * CLOCK_S, CLOCKS * CLOCK_S)
+    power = (average_power(time, waves["i(vavdd)"], waves["v(avdd)"], *window)
+             + average_power(time, waves["i(vdvdd)"], waves["v(dvdd)"], *window))
+
+    # output common modes at the end of phase 1, summing nodes at the end of each phase
+    end_ph1 = (clocks + 0.45) * CLOCK_S
+    end_ph2 = (clocks + 0.95) * CLOCK_S
+    common = {}
+    for name, plus, minus in (("x1", "v(xdut.x1p)", "v(xdut.x1n)"), ("x2", "v(xdut.x2p)", "v(xdut.x2n)"),
+                              ("s1", "v(xdut.xint1.s1p)", "v(xdut.xint1.s1n)"),
+                              ("s2", "v(xdut.xint2.s2p)", "v(xdut.xint2.s2n)")):
+        middle = (waves[plus] + waves[minus]) / 2
+        common[name] = (at(middle, time, end_ph1), at(middle, time, end_ph2))
+    settled = slice(STARTUP_CLOCKS, CLOCKS)
+    return {
+        "mean": float(np.mean(outputs)), "outputs": len(outputs), "first_window": int(starts[0]),
+        "error": error, "power": power,
+        "settle": max(settle_clock(common["x1"][0]), settle_clock(common["x2"][0])),
+        "s1_ph1": float(np.mean(common["s1"][0][settled])), "s1_ph2": float(np.mean(common["s1"][1][settled])),
+        "s2_ph1": float(np.mean(common["s2"][0][settled])), "s2_ph2": float(np.mean(common["s2"][1][settled])),
+        "overlap": overlap_ns(time, waves["v(xdut.xdac.dp)"], waves["v(xdut.xdac.dn)"], supply / 2),
+        "x2_peak": float(np.max(np.abs(waves["v(xdut.x2p)"] - waves["v(xdut.x2n)"])[time > window[0]])),
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    runs = {u: run_figures(folder / name, u) for u, name in ((0.4, "modulator_pos.txt"), (-0.4, "modulator_neg.txt"))}
+    labels = ["pos", "neg"]
+
+    error, _ = worst([runs[u]["error"] for u in runs], labels, "max")
+    power, _ = worst([runs[u]["power"] for u in runs], labels, "max")
+    settle, _ = worst([runs[u]["settle"] for u in runs], labels, "max")
+    print(f"dc_mean_pos = {runs[0.4]['mean']:.6f}")
+    print(f"dc_mean_neg = {runs[-0.4]['mean']:.6f}")
+    print(f"dc_error_pct = {error:.4f}")
+    print(f"decimated_outputs = {runs[0.4]['outputs']}")
+    print(f"first_window_clock = {runs[0.4]['first_window']}")
+    print(f"power_mw = {1e3 * power:.4f}")
+    print(f"cmfb_settle_clock = {settle}")
+    for name in ("s1_ph1", "s1_ph2", "s2_ph1", "s2_ph2"):
+        print(f"{name}_cm_v = {np.mean([runs[u][name] for u in runs]):.4f}")
+    print(f"drive_overlap_ns = {max(runs[u]['overlap'] for u in runs):.4f}")
+    print(f"x2_peak_v = {max(runs[u]['x2_peak'] for u in runs):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"modulator_post: {error}")

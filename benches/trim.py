@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# trim.py  Offset trim from integrator 1 charge steps, cal high
+# ==============================================================================
+"""Stands in for the trim controller, which is not built yet.
+
+The offset at a code is the mean of integrator 1's charge steps at v = +1 and
+v = -1, both taken from the same x1 level, divided by the measured gain, so a
+charge-transfer error never reads as offset. The code comes from the offsets
+at codes 32 and 0, and a third run checks the offset at that code.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure import MeasureError                 # noqa: E402
+from measure.ngspice_log import check_log        # noqa: E402
+from measure.waves import read_wrdata            # noqa: E402
+
+CLOCK_S      = 195.3125e-9
+CLOCKS       = 18
+GROUPS       = (2, 3)             # clocks 4g..4g+3 carry v = +1, -1, -1, +1
+REFERENCE_V  = 0.5
+FIRST_CODE   = 32
+SECOND_CODE  = 0
+
+DECK = """\
+* trim charge step, code {code}
+.include {header}
+.include {netlist}
+.include {root}/cells/integrator1.spice
+.include {root}/cells/integrator2.spice
+
+.param tclk = 195.3125n
+Vavdd  avdd 0 {{vdd}}
+Vdvdd  dvdd 0 {{vdd}}
+Vrefp  vrefp_s 0 0.55
+Rrefp  vrefp_s vrefp 20
+Vrefn  vrefn_s 0 0.05
+Rrefn  vrefn_s vrefn 20
+Vin    vin_s 0 0.3
+Rinp   vin_s vinp 200
+Rinn   vin_s vinn 200
+Ibias  avdd ibias 10u
+Vclk   clk_s 0 PULSE(0 {{vdd}} 0 1n 1n {{tclk/2 - 1n}} {{tclk}})
+Rclk   clk_s clk 100
+Vcal   cal 0 {{vdd}}
+
+* decision pattern in place of the comparator: high in clocks 3, 4, 7, 8, ...
+Vv     v_s  0 PULSE(0 {{vdd}} {{3*tclk + 10n}} 1n 1n {{2*tclk - 1n}} {{4*tclk}})
+Rv     v_s v 100
+Vvb    vb_s 0 PULSE({{vdd}} 0 {{3*tclk + 10n}} 1n 1n {{2*tclk - 1n}} {{4*tclk}})
+Rvb    vb_s vb 100
+
+{trim_sources}
+
+Xladder vrefp vrefn vcm vtl vth 0 ladder
+Xbias   ibias ib1 ib2 vocm avdd 0 bias
+Xclock  clk cal p1 p1b p2 p2b p1e p1eb p2e p2eb p1s p1sb p1c p1cb dvdd 0 clockgen
+Xint1 vinp vinn vcm vtl vth l1p l1n x1p x1n vocm ib1
++ p1 p1b p2 p2b p1e p2e p1s p1sb p1c
++ trim5 trim4 trim3 trim2 trim1 trim0 avdd dvdd 0 integrator1
+Xint2 x1p x1n l2p l2n x2p x2n vocm ib2 p1 p1b p2 p2b p1e p1eb p2e avdd 0 integrator2
+Xdac  v vb p2 vrefp vrefn l1p l1n l2p l2n bs dvdd 0 refdac
+
+.option method=gear rshunt=1e10 abstol=1e-11 vntol=1e-5
+.control
+set wr_singlescale
+set wr_vecnames
+save v(x1p) v(x1n)
+tran 1n {stop} 0 4n
+wrdata {data} v(x1p) v(x1n)
+.endc
+.end
+"""
+
+
+def trim_sources(code):
+    return "\n".join(f"Vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else '0'}}}" for bit in range(6))
+
+
+def offset_at(code, folder):
+    """Input-referred offset (V) and gain of integrator 1 at one trim code."""
+    deck = folder / f"trim_code{code}.sp"
+    data = folder / f"trim_code{code}.txt"
+    deck.write_text(DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                root=ROOT, trim_sources=trim_sources(code), stop=f"{CLOCKS * CLOCK_S:.6e}", data=data.name))
+    log = folder / f"trim_code{code}.log"
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice failed at code {code}, see {log}")
+    check_log(log.read_text())
+
+    waves = read_wrdata(data, ["v(x1p)", "v(x1n)"])
+    x1 = np.interp((np.arange(CLOCKS) + 0.45) * CLOCK_S, waves["time"], waves["v(x1p)"] - waves["v(x1n)"])
+    step_plus = np.array([x1[4 * g + 1] - x1[4 * g] for g in GROUPS])
+    step_minus = np.array([x1[4 * g + 3] - x1[4 * g + 2] for g in GROUPS])
+    gain = float(np.mean(step_minus - step_plus)) / (2 * REFERENCE_V)
+    if gain <= 0:
+        raise MeasureError(f"integrator 1 gain {gain} at code {code} is not positive")
+    return float(np.mean(step_plus + step_minus)) / 2 / gain, gain
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    first, gain = offset_at(FIRST_CODE, folder)
+    second, _ = offset_at(SECOND_CODE, folder)
+    step = (first - second) / (FIRST_CODE - SECOND_CODE)
+    if step == 0:
+        raise MeasureError("the trim array moves nothing")
+    code = int(np.clip(round(FIRST_CODE - first / step), 0, 63))
+    trimmed, _ = offset_at(code, folder)
+
+    print("note: no trim controller yet, so the code is computed from the offsets at codes 32 and 0 and checked by a third run")
+    print(f"offset_untrimmed_mv = {abs(first) * 1e3:.4f}")
+    print(f"offset_code32_mv = {first * 1e3:.4f}")
+    print(f"trim_step_mv = {step * 1e3:.4f}")
+    print(f"trim_code = {code}")
+    print(f"offset_trimmed_mv = {abs(trimmed) * 1e3:.4f}")
+    print(f"integrator_gain = {gain:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        sys.exit(f"trim: {error}")

@@ -1,0 +1,28 @@
+* ==============================================================================
+* bias.spice  OTA bias currents and output common-mode level
+* ==============================================================================
+
+.subckt bias ibias ib1 ib2 vocm avdd vss
+
+* ------------------------------------------------------------------------------
+* Current mirror, 2.5 uA per finger
+* ------------------------------------------------------------------------------
+* gm/ID 10 at 2.5 uA per finger, nmos tt L=2u table
+* The outputs sit near 0.7 V against 0.41 V on the diode, so they carry about
+* 8% more than the finger ratio (5.4 and 2.7 uA at tt).
+XMbn    ibias ibias vss   vss   sg13_lv_nmos w=3.6u  l=2u   ng=4
+XMb1    ib1   ibias vss   vss   sg13_lv_nmos w=1.8u  l=2u   ng=2
+XMb2    ib2   ibias vss   vss   sg13_lv_nmos w=0.9u  l=2u   ng=1
+
+* ------------------------------------------------------------------------------
+* VOCM divider
+* ------------------------------------------------------------------------------
+* two equal 120 kohm legs, 5 uA at 1.2 V
+Xrtop   avdd  vocm  vss   rppd     w=0.5u  l=115u  b=1
+Xrbot   vocm  vss   vss   rppd     w=0.5u  l=115u  b=1
+
+* The 30 kohm source needs 4 pF so that the refresh and Cs2 charge of each
+* clock moves VOCM by well under 1 mV.
+Xcvocm  vocm  vss   cap_cmim w=36.5u l=36.5u
+
+.ends bias

@@ -1,0 +1,65 @@
+* ==============================================================================
+* comparator.spice  StrongARM comparator with NAND set-reset latch
+* ==============================================================================
+
+.subckt comparator inp inn clk v vb dvdd vss
+
+* ------------------------------------------------------------------------------
+* Input pair and tail
+* ------------------------------------------------------------------------------
+
+* L=0.5u lowers the threshold to 0.32 to 0.41 V at ss_cold (vth_length_ss_cold.csv) for the 0.54 V input common mode
+* small pair for low kickback on the 1 pF integrator, 1.6 ns decision at ss_cold for 1 mV
+XMtail  tail  clk   vss   vss   sg13_lv_nmos w=2u   l=0.13u
+XMinp   dia   inp   tail  vss   sg13_lv_nmos w=2u   l=0.5u
+XMinn   dib   inn   tail  vss   sg13_lv_nmos w=2u   l=0.5u
+
+* ------------------------------------------------------------------------------
+* Regenerative pair
+* ------------------------------------------------------------------------------
+
+* minimum latch, the 40 ns decision budget leaves ample margin
+XMlna   outa  outb  dia   vss   sg13_lv_nmos w=1u   l=0.13u
+XMlnb   outb  outa  dib   vss   sg13_lv_nmos w=1u   l=0.13u
+XMlpa   outa  outb  dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
+XMlpb   outb  outa  dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
+
+* ------------------------------------------------------------------------------
+* Precharge while clk is low
+* ------------------------------------------------------------------------------
+
+* minimum precharge, 97 ns available
+XMroa   outa  clk   dvdd  dvdd  sg13_lv_pmos w=0.5u l=0.13u
+XMrob   outb  clk   dvdd  dvdd  sg13_lv_pmos w=0.5u l=0.13u
+XMria   dia   clk   dvdd  dvdd  sg13_lv_pmos w=0.5u l=0.13u
+XMrib   dib   clk   dvdd  dvdd  sg13_lv_pmos w=0.5u l=0.13u
+
+* ------------------------------------------------------------------------------
+* Output buffers
+* ------------------------------------------------------------------------------
+
+* the latch gates load outa and outb by its state, so inverters isolate them to avoid hysteresis
+XMbana  ba    outa  vss   vss   sg13_lv_nmos w=0.5u l=0.13u
+XMbapa  ba    outa  dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
+XMbbna  bb    outb  vss   vss   sg13_lv_nmos w=0.5u l=0.13u
+XMbbpa  bb    outb  dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
+* second stage sized for the latch gates
+XMsetn  set   ba    vss   vss   sg13_lv_nmos w=1u   l=0.13u
+XMsetp  set   ba    dvdd  dvdd  sg13_lv_pmos w=2u   l=0.13u
+XMrstn  rst   bb    vss   vss   sg13_lv_nmos w=1u   l=0.13u
+XMrstp  rst   bb    dvdd  dvdd  sg13_lv_pmos w=2u   l=0.13u
+
+* ------------------------------------------------------------------------------
+* Set-reset latch, outa low sets v
+* ------------------------------------------------------------------------------
+
+XMsna   v     set   sna   vss   sg13_lv_nmos w=1u   l=0.13u
+XMsnb   sna   vb    vss   vss   sg13_lv_nmos w=1u   l=0.13u
+XMspa   v     set   dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
+XMspb   v     vb    dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
+XMrna   vb    rst   rna   vss   sg13_lv_nmos w=1u   l=0.13u
+XMrnb   rna   v     vss   vss   sg13_lv_nmos w=1u   l=0.13u
+XMrpa   vb    rst   dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
+XMrpb   vb    v     dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
+
+.ends comparator

@@ -1,0 +1,132 @@
+=====================================
+bhiloop design review of the plan
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit was drawn, by reading and by
+arithmetic on the loop equations. Each finding below was worked as a concrete
+failing case. The table gives the case, its severity, the fix and the bench
+that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 7.6 fF trim unit moves 0.475 mV per code, so the nearest codes leave
+       0.475 mV and the 0.5 mV limit fails with any array error.
+     - serious
+     - Unit 3.8 fF (1.54 um square cap_cmim), 0.24 pF a side.
+     - trim bench prints ``trim_step_mv`` (0.476 mV expected) beside
+       ``offset_trimmed_mv`` at every corner and sample.
+   * - R2
+     - Cs2 right plates at VCM in phase 1 force the OTA2 summing node to
+       0.6 V - VOCM, near 0 V.
+     - serious
+     - Cs2 right plates go to VOCM in phase 1, so the node balances at the
+       reference's 0.3 V.
+     - integrator and modulator benches print ``s1_cm_ph1_v``,
+       ``s1_cm_ph2_v``, ``s2_cm_ph1_v`` and ``s2_cm_ph2_v`` at every corner.
+   * - R3
+     - At ss_cold and 1.08 V an NMOS with 0.13 um length cannot pass x1
+       (0.69 V), so Cs2 samples a clipped x1.
+     - serious
+     - Transmission gates with low-threshold lengths (NMOS 1 um, PMOS 0.5 um)
+       on Cs2 left plates and on the VOCM switches. The device tables showed
+       a 120 kohm dead zone near 0.55 V for a minimum-length gate.
+     - ``switch_ron_ss_cold`` table from ``make tables``, modulator bench at
+       +0.4 and -0.4 at ss_cold.
+   * - R4
+     - Summing nodes and CMFB control nodes touch only capacitors and off
+       switches, so .op sets them from leakage and the margins are taken
+       around a saturated amplifier.
+     - serious
+     - Each such node gets its level from a settled clocked transient through
+       a 1 Tohm bench resistor.
+     - stability bench prints the .op levels against the transient's.
+   * - R5
+     - Start-up of the CMFB loops eats the 300-clock DC runs.
+     - serious
+     - The first 40 clocks are start-up, only sinc3 windows wholly after them
+       are averaged (two outputs, windows from clocks 40 and 104).
+     - modulator bench prints ``cmfb_settle_clock`` (must be below 40) and
+       ``first_window_clock``.
+   * - R6
+     - CI time left out the fault stage and the drawn block.
+     - minor
+     - Model and agreement benches are separate, and the fault aims at the
+       short stability bench.
+     - bench CPU times in the README.
+   * - R7
+     - Noise budget lines misassigned.
+     - minor
+     - Budget recomputed: switch noise with the trim array, OTA noise as the
+       whole closed-loop integral over OSR.
+     - model bench, not built yet (listed in signoff/pending).
+   * - R8
+     - OTA1 second stage too weak for 20 V/us, and phase 2 is the worst
+       network for margin.
+     - minor
+     - Second stage about 64 uA a side, nulling resistor set in the phase-2
+       network.
+     - stability bench in both networks, integrator bench for settling.
+   * - R9
+     - Count error of a 16384-clock window is 0.08 mV, not 0.05 mV.
+     - minor
+     - Budget 0.08 mV, trimmed budget 0.42 mV.
+     - logic bench, not built yet (listed in signoff/pending).
+   * - R10
+     - DC at 0.8 of full scale drives x2 to 0.28 V a side.
+     - minor
+     - OTA2 output range VOCM +- 0.35 V at ss_cold.
+     - modulator bench prints ``x2_peak_v``; the 0.8 run of ``make corners``
+       is not built yet.
+   * - R11
+     - The rounding step at code 63 could wrap to code 0.
+     - minor
+     - The rounding step never goes past code 63.
+     - logic bench, not built yet (listed in signoff/pending).
+   * - N1
+     - The NAND SR latch can pass both outputs high while the StrongARM
+       outputs fall together, and a late decision could overlap the DAC
+       drives.
+     - noted
+     - Drives are gated with phase 2 only.
+     - modulator bench prints ``drive_overlap_ns``, which must be zero.
+
+2. Second review
+================
+
+A second reading of the plan raised two cases on the offset trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - The search counts start-up clocks in its first decision. With bs stuck
+       high for 40 clocks and -1.0 mV of offset, the first window reads
+       +1.2 mV too high and the search ends 0.76 mV off.
+     - The controller must hold cal high and discard at least 256 clocks after
+       supply and bias are valid, before its first window.
+     - not built yet: the rule stands in the trim logic's pending row, with a
+       logic-bench case of bs stuck during start-up.
+   * - S2
+     - With cal high, every charge step also carries the DAC's 500 mV, so a
+       0.4% charge-transfer error read with v held at +1 looks like 2 mV of
+       offset and is trimmed in.
+     - The offset is the mean of the steps at v = +1 and v = -1 taken from
+       the same x1 level, divided by the measured gain, before and after the
+       search.
+     - trim bench (``benches/trim.py``).

@@ -1,0 +1,52 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix.
+
+## 1. Mid-rail switches open at ss_cold
+
+The first cut of integrator 2 used minimum-length transmission gates on the Cs2
+left plates and on the VOCM right-plate switches. The switch table at ss_cold
+and 1.08 V (`make tables`, switch_ron_ss_cold.csv) shows such a gate at about
+120 kohm near 0.55 V, because the 0.13 um NMOS threshold there is 0.64 V and the
+PMOS threshold 0.57 V. x1 and VOCM sit in exactly that band.
+
+Fix: the NMOS of every switch that passes 0.4 to 0.7 V takes a length with a
+low threshold (1 um, 37 kohm/sq at 0.6 V against 2.8 Mohm/sq at 0.13 um) and
+the PMOS 0.5 um, with widths for the settling time of their capacitor. The
+input switches of integrator 1, which pass up to 0.55 V, became 16u/0.5u NMOS
+with an 8u/0.5u PMOS.
+
+## 2. No operating point for the clocked benches
+
+The integrator bench stopped at its first time point with every node at NaN.
+The summing nodes, the Cs2 plates and the CMFB capacitor nodes have no DC path
+in phase 2, so the operating point was singular.
+
+Fix: the clocked benches set `rshunt=1e10`, a 10 Gohm path from every node to
+ground. At 0.3 V it leaks 30 pA, which moves a summing node by 6 fC a clock
+against 250 fC of signal charge at the smallest step (2.4e-5), and the
+summing-node common modes are printed so that a drift would show.
+
+## 3. Clocked benches too slow for CI
+
+With a 0.2 ns print step, ngspice also capped its internal step at 0.2 ns, so
+26 clocks of integrator 1 took 2.2 minutes (540 points a clock). The step is
+now 1 ns with a 4 ns ceiling and the default relative tolerance. The charge
+transfer error moved from 0.042% to 0.043% at tt, and the run takes 230
+points a clock.
+
+## 4. Time step collapse at the decision edge
+
+The whole modulator stopped with 'timestep too small, trouble with node avdd'
+at 4.7 ns after a rising clock edge, after 20 to 77 clocks, in every variant of
+tolerance and integration method tried. The fastest nodes at that instant were
+the comparator's set node and the internal nodes of the rppd resistors that
+formed the clock generator's RC delays. With those resistors replaced by ideal
+ones in a scratch copy, the same run went through, so the rppd model's internal
+nodes, driven rail to rail, were taken as the cause. A 0.5 ohm bench supply
+resistance made it worse, and the benches now use 10 mohm.
+
+Fix: the clock generator's delays are long-channel inverters (NMOS 0.3u/1u,
+PMOS 0.8u/1u for the early lead) charging the same cmim, so no resistor sees a
+full-swing edge. The block bench gives 1.24 to 1.80 ns of lead and 3.0 to
+4.8 ns of non-overlap at ff_hot, tt and ss_cold.
