@@ -78,9 +78,8 @@ def alphas():
 # ------------------------------------------------------------------------------
 # Steps
 # ------------------------------------------------------------------------------
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    waves = read_wrdata(folder / "integrator.txt", NODES)
+def report(folder):
+    waves = read_wrdata(folder / "run" / "integrator.txt", NODES)
     time = waves["time"]
     clocks = np.arange(CLOCKS)
     end_ph1, end_ph2 = (clocks + 0.45) * CLOCK_S, (clocks + 0.95) * CLOCK_S
@@ -137,6 +136,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        report(Path(os.environ.get("SIGNOFF_DIR", ".")))
     except MeasureError as error:
         sys.exit(f"integrator_post: {error}")

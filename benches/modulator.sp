@@ -1,6 +1,6 @@
-bhiloop modulator, DC inputs at +0.4 and -0.4 of the reference
+bhiloop modulator, one DC input of the reference
 * ==============================================================================
-* modulator.sp  Whole modulator on transistors, two DC runs of 300 clocks
+* modulator.sp  Whole modulator on transistors, 300 clocks at DC
 * ==============================================================================
 .include $ROOT/cells/integrator1.spice
 .include $ROOT/cells/integrator2.spice
@@ -48,13 +48,8 @@ save v(bs) i(vavdd) i(vdvdd) v(avdd) v(dvdd)
 + v(xdut.xint1.s1p) v(xdut.xint1.s1n) v(xdut.xint2.s2p) v(xdut.xint2.s2n)
 + v(xdut.xdac.dp) v(xdut.xdac.dn)
 
-* 300 clocks at +0.4, then at -0.4
+* 300 clocks at one DC input; the driver runs +0.4 and -0.4 side by side
 tran 1n 58.59375u 0 4n
-wrdata modulator_pos.txt v(bs) i(vavdd) i(vdvdd) v(avdd) v(dvdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.s1p) v(xdut.xint1.s1n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.xdac.dp) v(xdut.xdac.dn)
-alterparam u = -0.4
-reset
-tran 1n 58.59375u 0 4n
-wrdata modulator_neg.txt v(bs) i(vavdd) i(vdvdd) v(avdd) v(dvdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.s1p) v(xdut.xint1.s1n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.xdac.dp) v(xdut.xdac.dn)
-echo "modulator_runs = 2"
+wrdata modulator.txt v(bs) i(vavdd) i(vdvdd) v(avdd) v(dvdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.s1p) v(xdut.xint1.s1n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.xdac.dp) v(xdut.xdac.dn)
 .endc
 .end

@@ -2,7 +2,7 @@
 # ==============================================================================
 # modulator_post.py  Decimated means, power and start-up of the modulator runs
 # ==============================================================================
-"""Reads the two DC runs that modulator.sp wrote into $SIGNOFF_DIR."""
+"""Reads the +0.4 and -0.4 runs of modulator.sp from the pos and neg folders."""
 
 import os
 import sys
@@ -82,9 +82,8 @@ def run_figures(path, u):
     }
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    runs = {u: run_figures(folder / name, u) for u, name in ((0.4, "modulator_pos.txt"), (-0.4, "modulator_neg.txt"))}
+def report(folder):
+    runs = {u: run_figures(folder / case / "modulator.txt", u) for u, case in ((0.4, "pos"), (-0.4, "neg"))}
     labels = ["pos", "neg"]
 
     error, _ = worst([runs[u]["error"] for u in runs], labels, "max")
@@ -105,6 +104,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        report(Path(os.environ.get("SIGNOFF_DIR", ".")))
     except MeasureError as error:
         sys.exit(f"modulator_post: {error}")

@@ -27,9 +27,8 @@ def clock_means(time, wave, span):
     return np.array([np.mean(wave[(time >= start) & (time < stop)]) for start, stop in zip(edges[:-1], edges[1:])])
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    waves = read_wrdata(folder / "startup.txt", ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)",
+def report(folder):
+    waves = read_wrdata(folder / "run" / "startup.txt", ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)",
                                                  "v(xdut.vocm)", *CURRENTS])
     time = waves["time"]
     if time[-1] < SETTLED[1] * 0.999:
@@ -60,6 +59,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        report(Path(os.environ.get("SIGNOFF_DIR", ".")))
     except MeasureError as error:
         sys.exit(f"startup_post: {error}")

@@ -11,7 +11,6 @@ at codes 32 and 0, and a third run checks the offset at that code.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -20,8 +19,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure import MeasureError                 # noqa: E402
-from measure.ngspice_log import check_log        # noqa: E402
 from measure.waves import read_wrdata            # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+from run_bench import run_with_repeats           # noqa: E402
 
 CLOCK_S      = 195.3125e-9
 CLOCKS       = 18
@@ -74,7 +75,7 @@ Xdac  v vb p2 vrefp vrefn l1p l1n l2p l2n bs dvdd 0 refdac
 set wr_singlescale
 set wr_vecnames
 save v(x1p) v(x1n)
-tran 1n {stop} 0 4n
+tran 1n {stop} 0 {ceiling}
 wrdata {data} v(x1p) v(x1n)
 .endc
 .end
@@ -87,16 +88,10 @@ def trim_sources(code):
 
 def offset_at(code, folder):
     """Input-referred offset (V) and gain of integrator 1 at one trim code."""
-    deck = folder / f"trim_code{code}.sp"
     data = folder / f"trim_code{code}.txt"
-    deck.write_text(DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                root=ROOT, trim_sources=trim_sources(code), stop=f"{CLOCKS * CLOCK_S:.6e}", data=data.name))
-    log = folder / f"trim_code{code}.log"
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice failed at code {code}, see {log}")
-    check_log(log.read_text())
+    repeats = run_with_repeats(folder, f"trim_code{code}", lambda ceiling: DECK.format(
+        code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+        trim_sources=trim_sources(code), stop=f"{CLOCKS * CLOCK_S:.6e}", data=data.name, ceiling=ceiling))
 
     waves = read_wrdata(data, ["v(x1p)", "v(x1n)"])
     x1 = np.interp((np.arange(CLOCKS) + 0.45) * CLOCK_S, waves["time"], waves["v(x1p)"] - waves["v(x1n)"])
@@ -105,18 +100,18 @@ def offset_at(code, folder):
     gain = float(np.mean(step_minus - step_plus)) / (2 * REFERENCE_V)
     if gain <= 0:
         raise MeasureError(f"integrator 1 gain {gain} at code {code} is not positive")
-    return float(np.mean(step_plus + step_minus)) / 2 / gain, gain
+    return float(np.mean(step_plus + step_minus)) / 2 / gain, gain, repeats
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    first, gain = offset_at(FIRST_CODE, folder)
-    second, _ = offset_at(SECOND_CODE, folder)
+    first, gain, repeats_first = offset_at(FIRST_CODE, folder)
+    second, _, repeats_second = offset_at(SECOND_CODE, folder)
     step = (first - second) / (FIRST_CODE - SECOND_CODE)
     if step == 0:
         raise MeasureError("the trim array moves nothing")
     code = int(np.clip(round(FIRST_CODE - first / step), 0, 63))
-    trimmed, _ = offset_at(code, folder)
+    trimmed, _, repeats_last = offset_at(code, folder)
 
     print("note: no trim controller yet, so the code is computed from the offsets at codes 32 and 0 and checked by a third run")
     print(f"offset_untrimmed_mv = {abs(first) * 1e3:.4f}")
@@ -125,6 +120,7 @@ def main():
     print(f"trim_code = {code}")
     print(f"offset_trimmed_mv = {abs(trimmed) * 1e3:.4f}")
     print(f"integrator_gain = {gain:.5f}")
+    print(f"sim_repeats = {repeats_first + repeats_second + repeats_last}")
 
 
 if __name__ == "__main__":

@@ -48,9 +48,12 @@ that shows it.
        switches, so .op sets them from leakage and the margins are taken
        around a saturated amplifier.
      - serious
-     - Each such node gets its level from a settled clocked transient through
-       a 1 Tohm bench resistor.
-     - stability bench prints the .op levels against the transient's.
+     - Each such node gets its level from a settled clocked transient. Gate
+       leakage puts about 1 nS on these nodes, so a 1 Tohm resistor could not
+       hold them; each is tied instead through a 1e12 H bench inductor, open
+       above 1 kHz where the sweep starts.
+     - stability bench prints the .op levels against the transient's
+       (``op_tran_delta_mv``).
    * - R5
      - Start-up of the CMFB loops eats the 300-clock DC runs.
      - serious
