@@ -13,9 +13,9 @@ bhiloop integrator 1 charge transfer with its real load
 Vavdd  avdd 0 {vdd}
 Vdvdd  dvdd 0 {vdd}
 Vrefp  vrefp_s 0 0.55
-Rrefp  vrefp_s vrefp 20
+Rrefp  vrefp_s vrefp 1m
 Vrefn  vrefn_s 0 0.05
-Rrefn  vrefn_s vrefn 20
+Rrefn  vrefn_s vrefn 1m
 Ibias  avdd ibias 10u
 Vclk   clk_s 0 PULSE(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
 Rclk   clk_s clk 100
@@ -59,7 +59,7 @@ Xcomp x2p x2n p1 vcmp vcmpb dvdd 0 comparator
 set wr_singlescale
 set wr_vecnames
 save v(x1p) v(x1n) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vocm) v(xint1.s1p) v(xint1.s1n) v(xint2.s2p) v(xint2.s2n) v(p2e)
-tran 1n 5.078125u 0 4n
+tran 1n 5.078125u 0 2n
 wrdata integrator.txt v(x1p) v(x1n) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vocm) v(xint1.s1p) v(xint1.s1n) v(xint2.s2p) v(xint2.s2n) v(p2e)
 echo "integrator_clocks = 26"
 .endc

@@ -15,9 +15,9 @@ bhiloop modulator, one DC input of the reference
 Vavdd  avdd 0 {vdd}
 Vdvdd  dvdd 0 {vdd}
 Vrefp  vrefp_s 0 0.55
-Rrefp  vrefp_s vrefp 20
+Rrefp  vrefp_s vrefp 1m
 Vrefn  vrefn_s 0 0.05
-Rrefn  vrefn_s vrefn 20
+Rrefn  vrefn_s vrefn 1m
 Vinp   vinp_s 0 {0.3 + 0.25*u}
 Rinp   vinp_s vinp 200
 Vinn   vinn_s 0 {0.3 - 0.25*u}
@@ -49,7 +49,7 @@ save v(bs) i(vavdd) i(vdvdd) v(avdd) v(dvdd)
 + v(xdut.xdac.dp) v(xdut.xdac.dn)
 
 * 300 clocks at one DC input; the driver runs +0.4 and -0.4 side by side
-tran 1n 58.59375u 0 4n
+tran 1n 58.59375u 0 2n
 wrdata modulator.txt v(bs) i(vavdd) i(vdvdd) v(avdd) v(dvdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.s1p) v(xdut.xint1.s1n) v(xdut.xint2.s2p) v(xdut.xint2.s2n) v(xdut.xdac.dp) v(xdut.xdac.dn)
 .endc
 .end

@@ -41,7 +41,12 @@ def settle_clock(common_mode):
 
 
 def overlap_ns(time, first, second, threshold):
-    both = (first > threshold) & (second > threshold)
+    """Time with both drives on, from the first decision on.
+
+    The operating point leaves the SR latch metastable with phase 2 high, so
+    both drives start half on; the first phase 1 resolves it.
+    """
+    both = (first > threshold) & (second > threshold) & (time > CLOCK_S / 2)
     return 1e9 * float(np.sum(np.diff(time) * both[:-1]))
 
 
@@ -57,7 +62,7 @@ def run_figures(path, u):
     error = dc_error_pct(outputs, u)
 
     # supply power after start-up
-    window = (STARTUP_CLOCKS * CLOCK_S, CLOCKS * CLOCK_S)
+    window = (STARTUP_CLOCKS * CLOCK_S, min(CLOCKS * CLOCK_S, time[-1]))
     power = (average_power(time, waves["i(vavdd)"], waves["v(avdd)"], *window)
              + average_power(time, waves["i(vdvdd)"], waves["v(dvdd)"], *window))
 

@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError                 # noqa: E402
 from measure.ngspice_log import check_log        # noqa: E402
 
-CEILINGS = ("4n", "3.7n", "4.3n")
+CEILINGS = ("2n", "1.8n", "2.2n")
 COLLAPSE = "Timestep too small"
 
 
@@ -35,9 +35,9 @@ def deck_text(bench, ceiling, replacements):
         if old not in body:
             raise MeasureError(f"{bench}.sp has no line '{old}'")
         body = body.replace(old, new)
-    body, count = re.subn(r"(?m)^(tran\s+\S+\s+\S+\s+0\s+)4n\b", rf"\g<1>{ceiling}", body)
+    body, count = re.subn(r"(?m)^(tran\s+\S+\s+\S+\s+0\s+)2n\b", rf"\g<1>{ceiling}", body)
     if count != 1:
-        raise MeasureError(f"{bench}.sp needs one 'tran ... 0 4n' line, found {count}")
+        raise MeasureError(f"{bench}.sp needs one 'tran ... 0 2n' line, found {count}")
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 

@@ -14,9 +14,9 @@ bhiloop start-up on a supply ramp with the clock running
 Vavdd  avdd 0 PWL(0 0 10u {vdd})
 Vdvdd  dvdd 0 PWL(0 0 10u {vdd})
 Vrefp  vrefp_s 0 0.55
-Rrefp  vrefp_s vrefp 20
+Rrefp  vrefp_s vrefp 1m
 Vrefn  vrefn_s 0 0.05
-Rrefn  vrefn_s vrefn 20
+Rrefn  vrefn_s vrefn 1m
 Vin    vin_s 0 0.3
 Rinp   vin_s vinp 200
 Rinn   vin_s vinn 200
@@ -42,7 +42,7 @@ set wr_vecnames
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vocm)
 + @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmb2.nsg13_lv_nmos[ids]
 * uic: every node starts at 0 V, as on a real power-up
-tran 1n 50u 0 4n uic
+tran 1n 50u 0 2n uic
 wrdata startup.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vocm) @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmb2.nsg13_lv_nmos[ids]
 echo "startup_runs = 1"
 .endc

@@ -42,9 +42,9 @@ DECK = """\
 Vavdd  avdd 0 {{vdd}}
 Vdvdd  dvdd 0 {{vdd}}
 Vrefp  vrefp_s 0 0.55
-Rrefp  vrefp_s vrefp 20
+Rrefp  vrefp_s vrefp 1m
 Vrefn  vrefn_s 0 0.05
-Rrefn  vrefn_s vrefn 20
+Rrefn  vrefn_s vrefn 1m
 Vin    vin_s 0 0.3
 Rinp   vin_s vinp 200
 Rinn   vin_s vinn 200

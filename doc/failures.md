@@ -35,18 +35,20 @@ now 1 ns with a 4 ns ceiling and the default relative tolerance. The charge
 transfer error moved from 0.042% to 0.043% at tt, and the run takes 230
 points a clock.
 
-## 4. Time step collapse at the decision edge
+## 4. Time step collapse in the whole loop
 
-The whole modulator stopped with 'timestep too small, trouble with node avdd'
-at 4.7 ns after a rising clock edge, after 20 to 77 clocks, in every variant of
-tolerance and integration method tried. The fastest nodes at that instant were
-the comparator's set node and the internal nodes of the rppd resistors that
-formed the clock generator's RC delays. With those resistors replaced by ideal
-ones in a scratch copy, the same run went through, so the rppd model's internal
-nodes, driven rail to rail, were taken as the cause. A 0.5 ohm bench supply
-resistance made it worse, and the benches now use 10 mohm.
+The whole modulator stopped with 'timestep too small' after 8 to 225 clocks,
+at random, every time at a switching edge and always naming the node behind
+the smallest bench source resistance (avdd behind 0.5 ohm, later vrefp behind
+20 ohm). Tighter and looser tolerances, trapezoidal integration, more Newton
+iterations and ideal resistors in place of every rppd did not stop it.
 
-Fix: the clock generator's delays are long-channel inverters (NMOS 0.3u/1u,
-PMOS 0.8u/1u for the early lead) charging the same cmim, so no resistor sees a
-full-swing edge. The block bench gives 1.24 to 1.80 ns of lead and 3.0 to
-4.8 ns of non-overlap at ff_hot, tt and ss_cold.
+Fix: supplies are fed straight from their sources, the reference through
+1 mohm (a buffered bench reference), and the step ceiling is 2 ns. A whole
+ff_hot run that had collapsed at 1.6 us then ran 200 clocks clean with either
+change alone. The clocked benches also run through run_bench.py, which
+repeats a collapsed run at most twice with a step ceiling of 1.8 or 2.2 ns
+and prints the count as sim_repeats. While this was being found, the clock
+generator's rppd delays were replaced by long-channel inverters into the same
+cmim (1.24 to 1.80 ns of lead, 3.0 to 4.8 ns of non-overlap over corners), and
+that change stays.
