@@ -49,9 +49,7 @@ XMe1p   e1    w1b   dvdd  dvdd  sg13_lv_pmos w=2u   l=0.13u
 XMe1tn  e1b   dvdd  w1b   vss   sg13_lv_nmos w=1u   l=0.13u
 XMe1tp  e1b   vss   w1b   dvdd  sg13_lv_pmos w=2u   l=0.13u
 
-* A long-channel inverter into a cmim sets the early lead, 1.2 to 1.8 ns over corners.
-* An rppd in this RC made ngspice stop with 'timestep too small' at the
-* comparator's decision edge in the whole modulator, so the inverter is the R.
+* A long-channel inverter into a cmim sets the early lead, 1.2 to 1.8 ns over corners
 XMd1n   r1    x1    vss   vss   sg13_lv_nmos w=0.3u l=1u
 XMd1p   r1    x1    dvdd  dvdd  sg13_lv_pmos w=0.8u l=1u
 Xcd1    r1    vss   cap_cmim w=5u l=5u
