@@ -13,9 +13,9 @@ bhiloop integrator 1 charge transfer with its real load
 Vavdd  avdd 0 {vdd}
 Vdvdd  dvdd 0 {vdd}
 Vrefp  vrefp_s 0 0.55
-Rrefp  vrefp_s vrefp 1m
+Rrefp  vrefp_s vrefp 20
 Vrefn  vrefn_s 0 0.05
-Rrefn  vrefn_s vrefn 1m
+Rrefn  vrefn_s vrefn 20
 Ibias  avdd ibias 10u
 Vclk   clk_s 0 PULSE(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
 Rclk   clk_s clk 100

@@ -15,9 +15,9 @@ bhiloop modulator, one DC input of the reference
 Vavdd  avdd 0 {vdd}
 Vdvdd  dvdd 0 {vdd}
 Vrefp  vrefp_s 0 0.55
-Rrefp  vrefp_s vrefp 1m
+Rrefp  vrefp_s vrefp 20
 Vrefn  vrefn_s 0 0.05
-Rrefn  vrefn_s vrefn 1m
+Rrefn  vrefn_s vrefn 20
 Vinp   vinp_s 0 {0.3 + 0.25*u}
 Rinp   vinp_s vinp 200
 Vinn   vinn_s 0 {0.3 - 0.25*u}

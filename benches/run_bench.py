@@ -5,10 +5,13 @@
 """python3 benches/run_bench.py modulator|integrator|startup
 
 ngspice now and then stops a clocked run of the whole loop with 'timestep too
-small' at a switching edge, after tens to hundreds of clocks, at random (see
-the failure notes, entry 4). Such a run is repeated with another step ceiling,
-at most twice, and the bench prints how many repeats it took. Any other error,
-or three collapsed runs, fails the bench.
+small', at the operating point or at a switching edge after tens to hundreds
+of clocks, at random (see the failure notes, entry 4). Runs start with a
+relative tolerance of 1e-4, which has helped with this kit's MOS models. A
+collapsed run is repeated with the default tolerance and then with a 1 ns
+step ceiling, and the bench
+prints how many repeats it took. Any other error, or three collapsed runs,
+fails the bench.
 """
 
 import os
@@ -24,11 +27,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError                 # noqa: E402
 from measure.ngspice_log import check_log        # noqa: E402
 
-CEILINGS = ("2n", "1.8n", "2.2n")
+ATTEMPTS = (("2n", ".option reltol=1e-4"), ("2n", ""), ("1n", ".option reltol=1e-4"))
 COLLAPSE = "Timestep too small"
 
 
-def deck_text(bench, ceiling, replacements):
+def deck_text(bench, ceiling, extra, replacements):
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     body = body.replace("$ROOT", str(ROOT))
     for old, new in replacements:
@@ -39,15 +42,15 @@ def deck_text(bench, ceiling, replacements):
     if count != 1:
         raise MeasureError(f"{bench}.sp needs one 'tran ... 0 2n' line, found {count}")
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    return f"{title}\n.include {header}\n.include {netlist}\n{extra}\n{body}"
 
 
 def run_with_repeats(folder, name, text_for):
-    """Run the deck that text_for(ceiling) gives in folder; returns the number of repeats."""
+    """Run the deck that text_for(ceiling, extra) gives in folder; returns the number of repeats."""
     folder.mkdir(parents=True, exist_ok=True)
-    for repeat, ceiling in enumerate(CEILINGS):
+    for repeat, (ceiling, extra) in enumerate(ATTEMPTS):
         deck = folder / f"{name}.sp"
-        deck.write_text(text_for(ceiling))
+        deck.write_text(text_for(ceiling, extra))
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (folder / f"{name}.{repeat}.log").write_text(log)
@@ -61,7 +64,7 @@ def run_with_repeats(folder, name, text_for):
 
 
 def simulate(bench, folder, replacements=()):
-    return run_with_repeats(folder, bench, lambda ceiling: deck_text(bench, ceiling, replacements))
+    return run_with_repeats(folder, bench, lambda ceiling, extra: deck_text(bench, ceiling, extra, replacements))
 
 
 def main():

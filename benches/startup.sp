@@ -14,9 +14,9 @@ bhiloop start-up on a supply ramp with the clock running
 Vavdd  avdd 0 PWL(0 0 10u {vdd})
 Vdvdd  dvdd 0 PWL(0 0 10u {vdd})
 Vrefp  vrefp_s 0 0.55
-Rrefp  vrefp_s vrefp 1m
+Rrefp  vrefp_s vrefp 20
 Vrefn  vrefn_s 0 0.05
-Rrefn  vrefn_s vrefn 1m
+Rrefn  vrefn_s vrefn 20
 Vin    vin_s 0 0.3
 Rinp   vin_s vinp 200
 Rinn   vin_s vinn 200

@@ -42,9 +42,9 @@ DECK = """\
 Vavdd  avdd 0 {{vdd}}
 Vdvdd  dvdd 0 {{vdd}}
 Vrefp  vrefp_s 0 0.55
-Rrefp  vrefp_s vrefp 1m
+Rrefp  vrefp_s vrefp 20
 Vrefn  vrefn_s 0 0.05
-Rrefn  vrefn_s vrefn 1m
+Rrefn  vrefn_s vrefn 20
 Vin    vin_s 0 0.3
 Rinp   vin_s vinp 200
 Rinn   vin_s vinn 200
@@ -71,6 +71,7 @@ Xint2 x1p x1n l2p l2n x2p x2n vocm ib2 p1 p1b p2 p2b p1e p1eb p2e avdd 0 integra
 Xdac  v vb p2 vrefp vrefn l1p l1n l2p l2n bs dvdd 0 refdac
 
 .option method=gear rshunt=1e10 abstol=1e-11 vntol=1e-5
+{extra}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -89,9 +90,9 @@ def trim_sources(code):
 def offset_at(code, folder):
     """Input-referred offset (V) and gain of integrator 1 at one trim code."""
     data = folder / f"trim_code{code}.txt"
-    repeats = run_with_repeats(folder, f"trim_code{code}", lambda ceiling: DECK.format(
+    repeats = run_with_repeats(folder, f"trim_code{code}", lambda ceiling, extra: DECK.format(
         code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        trim_sources=trim_sources(code), stop=f"{CLOCKS * CLOCK_S:.6e}", data=data.name, ceiling=ceiling))
+        trim_sources=trim_sources(code), stop=f"{CLOCKS * CLOCK_S:.6e}", data=data.name, ceiling=ceiling, extra=extra))
 
     waves = read_wrdata(data, ["v(x1p)", "v(x1n)"])
     x1 = np.interp((np.arange(CLOCKS) + 0.45) * CLOCK_S, waves["time"], waves["v(x1p)"] - waves["v(x1n)"])

@@ -43,12 +43,39 @@ the smallest bench source resistance (avdd behind 0.5 ohm, later vrefp behind
 20 ohm). Tighter and looser tolerances, trapezoidal integration, more Newton
 iterations and ideal resistors in place of every rppd did not stop it.
 
-Fix: supplies are fed straight from their sources, the reference through
-1 mohm (a buffered bench reference), and the step ceiling is 2 ns. A whole
-ff_hot run that had collapsed at 1.6 us then ran 200 clocks clean with either
-change alone. The clocked benches also run through run_bench.py, which
-repeats a collapsed run at most twice with a step ceiling of 1.8 or 2.2 ns
-and prints the count as sim_repeats. While this was being found, the clock
+Fix, in part: supplies are fed straight from their sources and the step
+ceiling is 2 ns. Feeding the reference through 1 mohm instead of 20 ohm let
+one ff_hot run go 200 clocks clean, but made operating points fail at ss_cold,
+so the 20 ohm stayed. The clocked benches run through run_bench.py, which
+starts each run with a relative tolerance of 1e-4, repeats a collapsed run
+with the default tolerance and then with a 1 ns ceiling, and prints the count
+as sim_repeats. The cause is not found. While it was being chased, the clock
 generator's rppd delays were replaced by long-channel inverters into the same
-cmim (1.24 to 1.80 ns of lead, 3.0 to 4.8 ns of non-overlap over corners), and
-that change stays.
+cmim (1.24 to 1.80 ns of lead, 3.0 to 4.8 ns of non-overlap over corners),
+and that change stays.
+
+## 5. Comparator hysteresis from the latch
+
+With the NAND SR latch wired straight to the StrongARM outputs, the latch state
+loaded the two outputs unequally. The resulting hysteresis was over 1 mV and
+every decision of the +1 mV and -1 mV bench came out wrong.
+
+Fix: two inverters on each side between the StrongARM and the latch. The
+comparator bench gives no wrong decision at ff_hot, tt and ss_cold, and a
+1 mV decision within 1.6 ns at ss_cold.
+
+## 6. OTA1 crossover at slow and hot (open)
+
+The stability bench at the ss corner, 1.08 V and 85 C gives OTA1 a phase-2
+crossover of 20.3 MHz against the 25 MHz of the plan's budget, and OTA2
+15.2 MHz against 15 MHz, because the input pair's gm falls with temperature at
+a fixed bias current. The charge-transfer error there stays within its limit
+(integrator bench), so no row fails. A bias current that tracks the pair's gm
+is the planned fix.
+
+## 7. OTA2 output common mode low
+
+The output CMFB of OTA2 holds its outputs 14 to 30 mV below VOCM at tt and
+ff_hot in the stability bench, from the mismatch between its PMOS load mirror
+and the replica-set second-stage current. The start-up row allows 20 mV, so
+the ff_hot figure is at risk (see signoff/pending for the run's figure).
