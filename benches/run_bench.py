@@ -8,8 +8,9 @@ ngspice now and then stops a clocked run of the whole loop with 'timestep too
 small', at the operating point or at a switching edge after tens to hundreds
 of clocks, at random (see the failure notes, entry 4). Runs start with a
 relative tolerance of 1e-4, which has helped with this kit's MOS models. A
-collapsed run is repeated with the default tolerance and then with a 1 ns
-step ceiling, and the bench
+collapsed run is repeated with a 100 Gohm node shunt in place of 10 Gohm
+(which let a failed ss_cold operating point converge), then with a 1 ns step
+ceiling and a 1 Gohm shunt, and the bench
 prints how many repeats it took. Any other error, or three collapsed runs,
 fails the bench.
 """
@@ -27,7 +28,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError                 # noqa: E402
 from measure.ngspice_log import check_log        # noqa: E402
 
-ATTEMPTS = (("2n", ".option reltol=1e-4"), ("2n", ""), ("1n", ".option reltol=1e-4"))
+ATTEMPTS = (("2n", ".option reltol=1e-4"), ("2n", ".option rshunt=1e11"), ("1n", ".option reltol=1e-4 rshunt=1e9"))
 COLLAPSE = "Timestep too small"
 
 
@@ -42,7 +43,10 @@ def deck_text(bench, ceiling, extra, replacements):
     if count != 1:
         raise MeasureError(f"{bench}.sp needs one 'tran ... 0 2n' line, found {count}")
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    return f"{title}\n.include {header}\n.include {netlist}\n{extra}\n{body}"
+    body, count = re.subn(r"(?m)^\.control$", f"{extra}\n.control", body)
+    if count != 1:
+        raise MeasureError(f"{bench}.sp needs one .control line, found {count}")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
 def run_with_repeats(folder, name, text_for):

@@ -48,8 +48,9 @@ ceiling is 2 ns. Feeding the reference through 1 mohm instead of 20 ohm let
 one ff_hot run go 200 clocks clean, but made operating points fail at ss_cold,
 so the 20 ohm stayed. The clocked benches run through run_bench.py, which
 starts each run with a relative tolerance of 1e-4, repeats a collapsed run
-with the default tolerance and then with a 1 ns ceiling, and prints the count
-as sim_repeats. The cause is not found. While it was being chased, the clock
+with a 100 Gohm node shunt (which let a failed ss_cold operating point
+converge) and then with a 1 ns ceiling and a 1 Gohm shunt, and prints the
+count as sim_repeats. The cause is not found. While it was being chased, the clock
 generator's rppd delays were replaced by long-channel inverters into the same
 cmim (1.24 to 1.80 ns of lead, 3.0 to 4.8 ns of non-overlap over corners),
 and that change stays.
