@@ -58,7 +58,45 @@ The top-level ports are given below.
 
 ## 2. Results
 
-RESULTS_TABLE
+All figures below come from the schematic (transistors with estimated wire
+loads, nothing drawn or extracted yet), from `signoff sim` runs of the benches
+at the typical corner made while the blocks were closed on 2026-12-23. The
+figures of every corner are in the sign-off run's table
+(build/signoff/bhiloop/spec/table.md), which CI prints.
+
+| Row | Limit | Typical | Bench and run |
+|---|---|---|---|
+| dc_mean_error (decimated mean against DC at +-0.4) | 1.0 % FS | 0.077 % (+0.4 gives 0.4008) | modulator, tt; 0.077 % at ss_cold too |
+| analog_power (avdd and dvdd) | 0.6 mW | 0.293 mW (0.275 avdd, 0.019 dvdd) | modulator, tt |
+| charge_transfer_error | 0.5 % | 0.033 to 0.076 % | integrator, tt at -40/85 C and 1.08/1.32 V |
+| ota_phase_margin | 60 deg | 65.8 deg worst | stability, tt at -40/85 C and 1.08/1.32 V |
+| cmfb_phase_margin | 45 deg | 95.9 deg worst | stability, same runs |
+| offset_untrimmed | 15 mV | 1.73 mV worst of 8 samples | trim, tt, mismatch seeds 1 to 8 |
+| offset_trimmed | 0.5 mV | 0.23 mV worst of 8 samples | trim, same runs |
+| startup_cm_error | 20 mV | 8.6 mV (OTA2) | startup, tt |
+| startup_bias_error | 2 % | 0.002 % | startup, tt |
+
+The modulator bench also prints the start-up clock by which both CMFB loops
+are within 1 mV (23 at tt, 27 at ss_cold, against the 40-clock window), the
+summing-node common modes (0.30 V at integrator 1 and 0.32 V at integrator 2),
+the overlap of the two DAC drives after the first decision (0 ns) and the
+trim step per code (0.474 to 0.478 mV against 0.476 mV). The model rows
+(sndr_peak, model_agreement) and the trim logic rows have no bench yet.
+
+The CPU time of each bench at one corner, one thread per ngspice run, is given
+below. A run that ngspice stops with 'timestep too small' is repeated (see
+doc/failures.md, entry 4), which can triple a bench's time.
+
+| Bench | Runs per corner | CPU per run |
+|---|---|---|
+| modulator (`make typ`) | 2 of 300 clocks, side by side | about 15 min at a relative tolerance of 1e-3, 30 min at 1e-4 |
+| startup | 1 of 256 clocks | about 15 to 30 min |
+| integrator | 4 of 26 clocks | about 1.5 min |
+| trim | 8 samples of 3 runs of 18 clocks | about 1 min a run |
+| stability | 4 | about 1 min |
+| clockgen, comparator, refdac | 1 each | under 10 s |
+
+`make typ` takes about 15 to 30 minutes of wall time, over the 6-minute aim.
 
 ## 3. Use
 
