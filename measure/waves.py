@@ -61,9 +61,11 @@ def read_wrdata(path, names):
         row = int(np.argwhere(bad)[0][0])
         raise MeasureError(f"{path}:{rows[row][0]}: NaN or infinite value")
 
+    # ngspice can write two points closer than its 11 printed digits at a
+    # breakpoint, so a repeated scale value is kept; a step back is not.
     scale = table[:, 0]
-    if len(scale) > 1 and not np.all(np.diff(scale) > 0):
-        row = int(np.argmax(np.diff(scale) <= 0)) + 1
-        raise MeasureError(f"{path}:{rows[row][0]}: scale {header[0]} does not increase")
+    if len(scale) > 1 and np.any(np.diff(scale) < 0):
+        row = int(np.argmax(np.diff(scale) < 0)) + 1
+        raise MeasureError(f"{path}:{rows[row][0]}: scale {header[0]} decreases")
 
     return {name: table[:, index].copy() for name, index in wanted.items()}

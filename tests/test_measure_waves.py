@@ -86,12 +86,14 @@ def test_nan(tmp_path):
 def test_scale_not_increasing(tmp_path):
     def swap(lines):
         lines[10], lines[11] = lines[11], lines[10]
-    with pytest.raises(MeasureError, match="does not increase"):
+    with pytest.raises(MeasureError, match=":12: scale time decreases"):
         read_wrdata(rewrite(tmp_path, swap), ["v(out)"])
 
 
-def test_scale_repeated(tmp_path):
+def test_scale_repeated_is_kept(tmp_path):
+    # ngspice prints breakpoint neighbours with equal times
     def repeat(lines):
         lines.insert(12, lines[11])
-    with pytest.raises(MeasureError, match=":13: scale time does not increase"):
-        read_wrdata(rewrite(tmp_path, repeat), ["v(out)"])
+    waves = read_wrdata(rewrite(tmp_path, repeat), ["v(out)"])
+    assert waves["time"][11] == waves["time"][10]
+    assert len(waves["time"]) == len(read_wrdata(rewrite(tmp_path, lambda lines: None), ["v(out)"])["time"]) + 1

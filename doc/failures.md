@@ -80,3 +80,13 @@ The output CMFB of OTA2 holds its outputs 14 to 30 mV below VOCM at tt and
 ff_hot in the stability bench, from the mismatch between its PMOS load mirror
 and the replica-set second-stage current. The start-up row allows 20 mV, so
 the ff_hot figure is at risk (see signoff/pending for the run's figure).
+
+## 8. Repeated time points in ngspice output
+
+The modulator bench at tt failed in its measurement, not its simulation:
+ngspice had written three time points within 1e-16 s of a breakpoint, which
+print as one value at its 11 digits, and the reader refused any scale that
+did not strictly increase.
+
+Fix: the reader keeps repeated scale values and refuses only a scale that
+steps back, and its test now checks both.
