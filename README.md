@@ -59,29 +59,31 @@ The top-level ports are given below.
 ## 2. Results
 
 All figures below come from the schematic (transistors with estimated wire
-loads, nothing drawn or extracted yet), from `signoff sim` runs of the benches
-at the typical corner made while the blocks were closed on 2026-12-23. The
-figures of every corner are in the sign-off run's table
+loads, nothing drawn or extracted yet), from the sign-off run that .ci/run made
+on a clean clone on 2026-12-24. In that run the tt modulator measurement
+stopped on repeated time points in the ngspice output (doc/failures.md, entry
+8); its figures here were read again from the same run's waveforms with the
+fixed reader. Every corner's figures are in the run's table
 (build/signoff/bhiloop/spec/table.md), which CI prints.
 
-| Row | Limit | Typical | Bench and run |
-|---|---|---|---|
-| dc_mean_error (decimated mean against DC at +-0.4) | 1.0 % FS | 0.077 % (+0.4 gives 0.4008) | modulator, tt; 0.077 % at ss_cold too |
-| analog_power (avdd and dvdd) | 0.6 mW | 0.293 mW (0.275 avdd, 0.019 dvdd) | modulator, tt |
-| charge_transfer_error | 0.5 % | 0.033 to 0.076 % | integrator, tt at -40/85 C and 1.08/1.32 V |
-| ota_phase_margin | 60 deg | 65.8 deg worst | stability, tt at -40/85 C and 1.08/1.32 V |
-| cmfb_phase_margin | 45 deg | 95.9 deg worst | stability, same runs |
-| offset_untrimmed | 15 mV | 1.73 mV worst of 8 samples | trim, tt, mismatch seeds 1 to 8 |
-| offset_trimmed | 0.5 mV | 0.23 mV worst of 8 samples | trim, same runs |
-| startup_cm_error | 20 mV | 8.6 mV (OTA2) | startup, tt |
-| startup_bias_error | 2 % | 0.002 % | startup, tt |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| dc_mean_error, +-0.4 of the reference | 1.0 % FS | 0.080 % | 0.076 % | 0.081 % | modulator |
+| analog_power, avdd and dvdd | 0.6 mW | 0.293 mW | 0.225 mW | 0.373 mW | modulator (limit at tt) |
+| charge_transfer_error, worst of -40/85 C and 1.08/1.32 V | 0.5 % | 0.068 % | 0.073 % | 0.056 % | integrator |
+| ota_phase_margin, worst network and supply | 60 deg | 65.8 deg | 67.4 deg | 64.1 deg | stability |
+| cmfb_phase_margin, worst loop | 45 deg | 95.9 deg | 95.0 deg | 96.0 deg | stability |
+| offset_untrimmed, worst of 8 samples | 15 mV | 1.73 mV | 1.68 mV | 1.81 mV | trim |
+| offset_trimmed, worst of 8 samples | 0.5 mV | 0.22 mV | 0.34 mV | 0.19 mV | trim |
+| startup_cm_error and startup_bias_error | 20 mV, 2 % | see the run's table | | | startup |
 
-The modulator bench also prints the start-up clock by which both CMFB loops
-are within 1 mV (23 at tt, 27 at ss_cold, against the 40-clock window), the
-summing-node common modes (0.30 V at integrator 1 and 0.32 V at integrator 2),
-the overlap of the two DAC drives after the first decision (0 ns) and the
-trim step per code (0.474 to 0.478 mV against 0.476 mV). The model rows
-(sndr_peak, model_agreement) and the trim logic rows have no bench yet.
+The modulator bench also prints the clock by which both CMFB loops are within
+1 mV (23, 27 and 25 at tt, ss_cold and ff_hot, against the 40-clock start-up
+window), the summing-node common modes (0.30 V at integrator 1, 0.32 to
+0.33 V at integrator 2) and the overlap of the two DAC drives after the first
+decision (0 ns). The trim bench prints the step per code (0.474 to 0.478 mV
+at tt against 0.476 mV). The model rows (sndr_peak, model_agreement) and the
+trim logic rows have no bench yet.
 
 The CPU time of each bench at one corner, one thread per ngspice run, is given
 below. A run that ngspice stops with 'timestep too small' is repeated (see
