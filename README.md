@@ -75,7 +75,8 @@ fixed reader. Every corner's figures are in the run's table
 | cmfb_phase_margin, worst loop | 45 deg | 95.9 deg | 95.0 deg | 96.0 deg | stability |
 | offset_untrimmed, worst of 8 samples | 15 mV | 1.73 mV | 1.68 mV | 1.81 mV | trim |
 | offset_trimmed, worst of 8 samples | 0.5 mV | 0.22 mV | 0.34 mV | 0.19 mV | trim |
-| startup_cm_error and startup_bias_error | 20 mV, 2 % | see the run's table | | | startup |
+| startup_cm_error, worst OTA | 20 mV | 8.3 mV | 5.4 mV | 16.5 mV | startup |
+| startup_bias_error | 2 % | 0.0004 % | 0.0004 % | 0.0004 % | startup |
 
 The modulator bench also prints the clock by which both CMFB loops are within
 1 mV (23, 27 and 25 at tt, ss_cold and ff_hot, against the 40-clock start-up

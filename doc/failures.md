@@ -74,12 +74,13 @@ a fixed bias current. The charge-transfer error there stays within its limit
 (integrator bench), so no row fails. A bias current that tracks the pair's gm
 is the planned fix.
 
-## 7. OTA2 output common mode low
+## 7. OTA2 output common mode low (open)
 
 The output CMFB of OTA2 holds its outputs 14 to 30 mV below VOCM at tt and
 ff_hot in the stability bench, from the mismatch between its PMOS load mirror
 and the replica-set second-stage current. The start-up row allows 20 mV, so
-the ff_hot figure is at risk (see signoff/pending for the run's figure).
+the margin is thin: the start-up bench gives 16.5 mV at ff_hot in the
+clean-clone sign-off run (8.3 mV at tt). This stays open.
 
 ## 8. Repeated time points in ngspice output
 
