@@ -91,3 +91,12 @@ did not strictly increase.
 
 Fix: the reader keeps repeated scale values and refuses only a scale that
 steps back, and its test now checks both.
+
+## 9. Planted CMFB fault voided by an operating point (open)
+
+With the two CMFB control nets of OTA1 swapped, every stability run printed a
+CMFB margin of 0 deg, as it should, but the run at ff_hot, -40 C and 1.32 V
+also lost its operating point, which voids the row, and sign-off counts a
+crash as no catch. The fault stays in as a listed miss in signoff/pending
+until the stability bench gets the same node-shunt repeats as the clocked
+benches.
