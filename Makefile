@@ -2,18 +2,31 @@
 # Makefile  bhiloop device tables, benches and tests
 # ==============================================================================
 
-CONFIG  := signoff/bhiloop.toml
-CORNERS := tt ss_cold ff_hot
-BENCHES := modulator integrator stability startup trim
+CONFIG    := signoff/bhiloop.toml
+CROSSED   := crossings/bhiloop.toml
+CORNERS   := tt ss_cold ff_hot
+BENCHES   := modulator integrator stability startup trim
+CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
+BLOCKS    := clockgen comparator refdac stability integrator
+PACKAGES  := numpy scipy pytest matplotlib klayout
 
-.PHONY: all tables typ corners mc crossings trim model layout test signoff clean
+.PHONY: all deps tables typ corners mc crossings trim model layout test signoff clean
 
 all: test typ
 
 # ------------------------------------------------------------------------------
+# Tools
+# ------------------------------------------------------------------------------
+deps:
+	python3 -m pip install -q --disable-pip-version-check $(PACKAGES)
+	@for tool in ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "make: $$tool is not installed"; exit 1; }; \
+	done
+
+# ------------------------------------------------------------------------------
 # Device sweeps
 # ------------------------------------------------------------------------------
-tables:
+tables: deps
 	python3 tables/sweep.py
 	python3 tables/plot_gm_id.py
 
@@ -23,22 +36,32 @@ cells/trimdac.spice: cells/gen_trimdac.py
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
-typ: cells/trimdac.spice
+typ: deps cells/trimdac.spice
 	signoff sim $(CONFIG) modulator --corner tt
 
-corners: cells/trimdac.spice
+corners: deps cells/trimdac.spice
 	@for bench in $(BENCHES); do \
-	  for corner in $(CORNERS); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
+	  for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$bench.$$corner || exit 1; \
+	  done; \
+	done
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CROSSED) modulator_fs08 --corner $$corner --out build/corners/modulator_fs08.$$corner || exit 1; \
 	done
 
-mc: cells/trimdac.spice
-	@for corner in $(CORNERS); do signoff sim $(CONFIG) trim --corner $$corner --samples 8 || exit 1; done
+mc: deps cells/trimdac.spice
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) trim --corner $$corner --samples 8 --out build/mc/trim.$$corner || exit 1; \
+	done
 
-crossings: cells/trimdac.spice
-	signoff sim $(CONFIG) integrator --corner ss_cold --at vdd=1.08
-	signoff sim $(CONFIG) integrator --corner ff_hot --at vdd=1.08
+crossings: deps cells/trimdac.spice
+	@status=0; for corner in $(CROSSINGS); do \
+	  for bench in $(BLOCKS); do \
+	    signoff sim $(CROSSED) $$bench --corner $$corner --out build/crossings/$$bench.$$corner || status=1; \
+	  done; \
+	done; exit $$status
 
-trim: cells/trimdac.spice
+trim: deps cells/trimdac.spice
 	signoff sim $(CONFIG) trim --corner tt
 
 model layout:
@@ -47,10 +70,10 @@ model layout:
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
-test:
+test: deps
 	python3 -m pytest -q tests
 
-signoff: cells/trimdac.spice
+signoff: deps cells/trimdac.spice
 	signoff run $(CONFIG)
 
 clean:

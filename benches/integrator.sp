@@ -6,6 +6,7 @@ bhiloop integrator 1 charge transfer with its real load
 .include $ROOT/cells/integrator2.spice
 
 .param tclk = 195.3125n
+.include $ROOT/benches/edge_steps.inc
 
 * ------------------------------------------------------------------------------
 * Bench sources
@@ -21,16 +22,56 @@ Vclk   clk_s 0 PULSE(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
 Rclk   clk_s clk 100
 Vcal   cal 0 0
 
-* clocks 4k..4k+3: (input, v) = (0, +1), (0, -1), (+0.2 V, +1), (-0.2 V, -1)
-Vinp   vinp_s 0 PWL(0 0.3 {2*tclk-20n} 0.3 {2*tclk-19n} 0.4 {3*tclk-20n} 0.4 {3*tclk-19n} 0.2
-+                   {4*tclk-20n} 0.2 {4*tclk-19n} 0.3 {4*tclk} 0.3) r=0
+* Each group of four clocks takes (input, v) = (0, +1), (0, -1), (+0.2 V, +1),
+* (-0.2 V, -1), which leaves x1 where it started. Clocks 0-7 settle, 8-15 are
+* read near mid-scale, four clocks of v = -1 lift x1 by 0.5 V, 20-23 are read
+* there, seven clocks of v = +1 take it to -0.375 V and 31-34 are read there.
+* The loop takes x1 to 0.425 V (0.85 of the reference) at 0.8 of full scale.
+Vinp   vinp_s 0 PWL(0 0.30 {2*tclk-20n} 0.30 {2*tclk-20n+1n} 0.40
++      {3*tclk-20n} 0.40 {3*tclk-20n+1n} 0.20 {4*tclk-20n} 0.20 {4*tclk-20n+1n} 0.30
++      {6*tclk-20n} 0.30 {6*tclk-20n+1n} 0.40 {7*tclk-20n} 0.40 {7*tclk-20n+1n} 0.20
++      {8*tclk-20n} 0.20 {8*tclk-20n+1n} 0.30 {10*tclk-20n} 0.30 {10*tclk-20n+1n} 0.40
++      {11*tclk-20n} 0.40 {11*tclk-20n+1n} 0.20 {12*tclk-20n} 0.20 {12*tclk-20n+1n} 0.30
++      {14*tclk-20n} 0.30 {14*tclk-20n+1n} 0.40 {15*tclk-20n} 0.40 {15*tclk-20n+1n} 0.20
++      {16*tclk-20n} 0.20 {16*tclk-20n+1n} 0.30 {22*tclk-20n} 0.30 {22*tclk-20n+1n} 0.40
++      {23*tclk-20n} 0.40 {23*tclk-20n+1n} 0.20 {24*tclk-20n} 0.20 {24*tclk-20n+1n} 0.30
++      {33*tclk-20n} 0.30 {33*tclk-20n+1n} 0.40 {34*tclk-20n} 0.40 {34*tclk-20n+1n} 0.20)
 Rinp   vinp_s vinp 200
-Vinn   vinn_s 0 PWL(0 0.3 {2*tclk-20n} 0.3 {2*tclk-19n} 0.2 {3*tclk-20n} 0.2 {3*tclk-19n} 0.4
-+                   {4*tclk-20n} 0.4 {4*tclk-19n} 0.3 {4*tclk} 0.3) r=0
+Vinn   vinn_s 0 PWL(0 0.30 {2*tclk-20n} 0.30 {2*tclk-20n+1n} 0.20
++      {3*tclk-20n} 0.20 {3*tclk-20n+1n} 0.40 {4*tclk-20n} 0.40 {4*tclk-20n+1n} 0.30
++      {6*tclk-20n} 0.30 {6*tclk-20n+1n} 0.20 {7*tclk-20n} 0.20 {7*tclk-20n+1n} 0.40
++      {8*tclk-20n} 0.40 {8*tclk-20n+1n} 0.30 {10*tclk-20n} 0.30 {10*tclk-20n+1n} 0.20
++      {11*tclk-20n} 0.20 {11*tclk-20n+1n} 0.40 {12*tclk-20n} 0.40 {12*tclk-20n+1n} 0.30
++      {14*tclk-20n} 0.30 {14*tclk-20n+1n} 0.20 {15*tclk-20n} 0.20 {15*tclk-20n+1n} 0.40
++      {16*tclk-20n} 0.40 {16*tclk-20n+1n} 0.30 {22*tclk-20n} 0.30 {22*tclk-20n+1n} 0.20
++      {23*tclk-20n} 0.20 {23*tclk-20n+1n} 0.40 {24*tclk-20n} 0.40 {24*tclk-20n+1n} 0.30
++      {33*tclk-20n} 0.30 {33*tclk-20n+1n} 0.20 {34*tclk-20n} 0.20 {34*tclk-20n+1n} 0.40)
 Rinn   vinn_s vinn 200
-Vv     v_s  0 PULSE(0 {vdd} 10n 1n 1n {tclk-1n} {2*tclk})
+Vv     v_s 0 PWL(0 {vdd} {1*tclk+10n} {vdd} {1*tclk+10n+1n} 0
++      {2*tclk+10n} 0 {2*tclk+10n+1n} {vdd} {3*tclk+10n} {vdd} {3*tclk+10n+1n} 0
++      {4*tclk+10n} 0 {4*tclk+10n+1n} {vdd} {5*tclk+10n} {vdd} {5*tclk+10n+1n} 0
++      {6*tclk+10n} 0 {6*tclk+10n+1n} {vdd} {7*tclk+10n} {vdd} {7*tclk+10n+1n} 0
++      {8*tclk+10n} 0 {8*tclk+10n+1n} {vdd} {9*tclk+10n} {vdd} {9*tclk+10n+1n} 0
++      {10*tclk+10n} 0 {10*tclk+10n+1n} {vdd} {11*tclk+10n} {vdd} {11*tclk+10n+1n} 0
++      {12*tclk+10n} 0 {12*tclk+10n+1n} {vdd} {13*tclk+10n} {vdd} {13*tclk+10n+1n} 0
++      {14*tclk+10n} 0 {14*tclk+10n+1n} {vdd} {15*tclk+10n} {vdd} {15*tclk+10n+1n} 0
++      {20*tclk+10n} 0 {20*tclk+10n+1n} {vdd} {21*tclk+10n} {vdd} {21*tclk+10n+1n} 0
++      {22*tclk+10n} 0 {22*tclk+10n+1n} {vdd} {23*tclk+10n} {vdd} {23*tclk+10n+1n} 0
++      {24*tclk+10n} 0 {24*tclk+10n+1n} {vdd} {32*tclk+10n} {vdd} {32*tclk+10n+1n} 0
++      {33*tclk+10n} 0 {33*tclk+10n+1n} {vdd} {34*tclk+10n} {vdd} {34*tclk+10n+1n} 0)
 Rv     v_s v 100
-Vvb    vb_s 0 PULSE({vdd} 0 10n 1n 1n {tclk-1n} {2*tclk})
+Vvb    vb_s 0 PWL(0 0 {1*tclk+10n} 0 {1*tclk+10n+1n} {vdd}
++      {2*tclk+10n} {vdd} {2*tclk+10n+1n} 0 {3*tclk+10n} 0 {3*tclk+10n+1n} {vdd}
++      {4*tclk+10n} {vdd} {4*tclk+10n+1n} 0 {5*tclk+10n} 0 {5*tclk+10n+1n} {vdd}
++      {6*tclk+10n} {vdd} {6*tclk+10n+1n} 0 {7*tclk+10n} 0 {7*tclk+10n+1n} {vdd}
++      {8*tclk+10n} {vdd} {8*tclk+10n+1n} 0 {9*tclk+10n} 0 {9*tclk+10n+1n} {vdd}
++      {10*tclk+10n} {vdd} {10*tclk+10n+1n} 0 {11*tclk+10n} 0 {11*tclk+10n+1n} {vdd}
++      {12*tclk+10n} {vdd} {12*tclk+10n+1n} 0 {13*tclk+10n} 0 {13*tclk+10n+1n} {vdd}
++      {14*tclk+10n} {vdd} {14*tclk+10n+1n} 0 {15*tclk+10n} 0 {15*tclk+10n+1n} {vdd}
++      {20*tclk+10n} {vdd} {20*tclk+10n+1n} 0 {21*tclk+10n} 0 {21*tclk+10n+1n} {vdd}
++      {22*tclk+10n} {vdd} {22*tclk+10n+1n} 0 {23*tclk+10n} 0 {23*tclk+10n+1n} {vdd}
++      {24*tclk+10n} {vdd} {24*tclk+10n+1n} 0 {32*tclk+10n} 0 {32*tclk+10n+1n} {vdd}
++      {33*tclk+10n} {vdd} {33*tclk+10n+1n} 0 {34*tclk+10n} 0 {34*tclk+10n+1n} {vdd})
 Rvb    vb_s vb 100
 
 * trim code 32
@@ -54,13 +95,12 @@ Xint2 x1p x1n l2p l2n x2p x2n vocm ib2 p1 p1b p2 p2b p1e p1eb p2e avdd 0 integra
 Xdac  v vb p2 vrefp vrefn l1p l1n l2p l2n bs dvdd 0 refdac
 Xcomp x2p x2n p1 vcmp vcmpb dvdd 0 comparator
 
-.option method=gear rshunt=1e10 abstol=1e-11 vntol=1e-5
+.option method=gear rshunt=1e10 reltol=1e-4 abstol=1e-11 vntol=1e-5
 .control
 set wr_singlescale
 set wr_vecnames
 save v(x1p) v(x1n) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vocm) v(xint1.s1p) v(xint1.s1n) v(xint2.s2p) v(xint2.s2n) v(p2e)
-tran 1n 5.078125u 0 2n
+tran 1n 7.03125u 0 2n
 wrdata integrator.txt v(x1p) v(x1n) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vocm) v(xint1.s1p) v(xint1.s1n) v(xint2.s2p) v(xint2.s2n) v(p2e)
-echo "integrator_clocks = 26"
 .endc
 .end

@@ -19,8 +19,9 @@ from measure.waves import read_wrdata                                   # noqa: 
 from measure.worst import worst                                         # noqa: E402
 
 CLOCK_S  = 195.3125e-9
-CLOCKS   = 26
-GROUPS   = (3, 4, 5)             # clocks 4g..4g+3: (0, +1), (0, -1), (+0.2 V, +1), (-0.2 V, -1)
+CLOCKS   = 36
+# first clock of each read group; clocks k..k+3 take (0, +1), (0, -1), (+0.2 V, +1), (-0.2 V, -1)
+LEVELS   = {"mid": (8, 12), "high": (20,), "low": (31,)}
 MIM_AREA = 1.5e-15               # F/um^2, cap_cmim
 MIM_EDGE = 0.04e-15              # F/um
 
@@ -40,10 +41,10 @@ def capacitance(line):
     return number * {"p": 1e-12, "f": 1e-15, "n": 1e-9}[unit]
 
 
-def node_capacitors(path, node):
+def node_capacitors(paths, node):
     """Sum of cap_cmim and cparasitic on a node, by the device's other terminal."""
     total = {}
-    for line in path.read_text().splitlines():
+    for line in "\n".join(path.read_text() for path in paths).splitlines():
         words = line.split()
         if len(words) < 4 or not words[0].upper().startswith("X") or words[3] not in ("cap_cmim", "cparasitic"):
             continue
@@ -51,7 +52,7 @@ def node_capacitors(path, node):
             other = words[2] if words[1] == node else words[1]
             total[other] = total.get(other, 0.0) + capacitance(line)
     if not total:
-        raise MeasureError(f"no capacitor on {node} in {path}")
+        raise MeasureError(f"no capacitor on {node} in {', '.join(str(path) for path in paths)}")
     return total
 
 
@@ -60,8 +61,8 @@ def trim_capacitance(path):
 
 
 def alphas():
-    first = ROOT / "cells" / "integrator1.spice"
-    second = ROOT / "cells" / "integrator2.spice"
+    first = [ROOT / "cells" / "int1core.spice", ROOT / "cells" / "integrator1.spice"]
+    second = [ROOT / "cells" / "integrator2.spice"]
     s1, r1 = node_capacitors(first, "s1p"), node_capacitors(first, "r1p")
     s2, r2 = node_capacitors(second, "s2p"), node_capacitors(second, "r2p")
     trim = trim_capacitance(ROOT / "cells" / "trimdac.spice")
@@ -95,25 +96,28 @@ def report(folder):
     signs = (+1, -1, +1, -1)
 
     errors, labels, offsets = [], [], []
-    for size, (first, second) in (("large", (0, 1)), ("small", (2, 3))):
-        measured, ideal = [], []
-        for group in GROUPS:
-            steps = [x1[4 * group + k + 1] - x1[4 * group + k] for k in (first, second)]
-            ideals = [ratio * (vin[4 * group + k] - signs[k] * vref[4 * group + k]) for k in (first, second)]
-            measured.append((steps[1] - steps[0]) / 2)
-            ideal.append((ideals[1] - ideals[0]) / 2)
-            offsets.append((steps[0] + steps[1]) / 2 - (ideals[0] + ideals[1]) / 2)
-        errors.append(charge_transfer_error_pct(np.mean(measured), np.mean(ideal)))
-        labels.append(size)
-        print(f"step_{size}_mv = {1e3 * np.mean(measured):.4f}")
+    for level, groups in LEVELS.items():
+        for size, (first, second) in (("large", (0, 1)), ("small", (2, 3))):
+            measured, ideal = [], []
+            for start in groups:
+                steps = [x1[start + k + 1] - x1[start + k] for k in (first, second)]
+                ideals = [ratio * (vin[start + k] - signs[k] * vref[start + k]) for k in (first, second)]
+                measured.append((steps[1] - steps[0]) / 2)
+                ideal.append((ideals[1] - ideals[0]) / 2)
+                if level == "mid":
+                    offsets.append((steps[0] + steps[1]) / 2 - (ideals[0] + ideals[1]) / 2)
+            errors.append(charge_transfer_error_pct(np.mean(measured), np.mean(ideal)))
+            labels.append(f"{level}_{size}")
+            print(f"cte_{level}_{size}_pct = {errors[-1]:.4f}")
+            if level == "mid":
+                print(f"step_{size}_mv = {1e3 * np.mean(measured):.4f}")
+        print(f"x1_{level}_v = {np.mean([x1[start:start + 4] for start in groups]):.4f}")
     cte, which = worst(errors, labels, "max")
     print(f"cte_pct = {cte:.4f}")
-    print(f"cte_large_pct = {errors[0]:.4f}")
-    print(f"cte_small_pct = {errors[1]:.4f}")
     print(f"step_offset_mv = {1e3 * np.mean(offsets) / ratio:.4f}")
 
     # settling of x1 in one phase 2, from p2e rising to the end of the phase
-    clock = 4 * GROUPS[1]
+    clock = LEVELS["mid"][1]
     p2e = waves["v(p2e)"]
     half = 0.5 * np.max(p2e)
     rise = time[(time > (clock + 0.5) * CLOCK_S) & (p2e > half)]

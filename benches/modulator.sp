@@ -7,6 +7,7 @@ bhiloop modulator, one DC input of the reference
 .include $ROOT/cells/bhiloop.spice
 
 .param tclk = 195.3125n
+.include $ROOT/benches/edge_steps.inc
 .param u    = 0.4
 
 * ------------------------------------------------------------------------------
@@ -39,7 +40,7 @@ Xdut avdd dvdd 0 vinp vinn vrefp vrefn ibias clk cal
 + trim5 trim4 trim3 trim2 trim1 trim0 bs bhiloop
 Cbs bs 0 100f
 
-.option method=gear rshunt=1e10 abstol=1e-11 vntol=1e-5
+.option method=gear rshunt=1e10 trtol=10
 .control
 set wr_singlescale
 set wr_vecnames

@@ -2,7 +2,7 @@
 # ==============================================================================
 # modulator_post.py  Decimated means, power and start-up of the modulator runs
 # ==============================================================================
-"""Reads the +0.4 and -0.4 runs of modulator.sp from the pos and neg folders."""
+"""Reads the runs of modulator.sp at +LEVEL and -LEVEL from the pos and neg folders."""
 
 import os
 import sys
@@ -87,18 +87,18 @@ def run_figures(path, u):
     }
 
 
-def report(folder):
-    runs = {u: run_figures(folder / case / "modulator.txt", u) for u, case in ((0.4, "pos"), (-0.4, "neg"))}
+def report(folder, level=0.4):
+    runs = {u: run_figures(folder / case / "modulator.txt", u) for u, case in ((level, "pos"), (-level, "neg"))}
     labels = ["pos", "neg"]
 
     error, _ = worst([runs[u]["error"] for u in runs], labels, "max")
     power, _ = worst([runs[u]["power"] for u in runs], labels, "max")
     settle, _ = worst([runs[u]["settle"] for u in runs], labels, "max")
-    print(f"dc_mean_pos = {runs[0.4]['mean']:.6f}")
-    print(f"dc_mean_neg = {runs[-0.4]['mean']:.6f}")
+    print(f"dc_mean_pos = {runs[level]['mean']:.6f}")
+    print(f"dc_mean_neg = {runs[-level]['mean']:.6f}")
     print(f"dc_error_pct = {error:.4f}")
-    print(f"decimated_outputs = {runs[0.4]['outputs']}")
-    print(f"first_window_clock = {runs[0.4]['first_window']}")
+    print(f"decimated_outputs = {runs[level]['outputs']}")
+    print(f"first_window_clock = {runs[level]['first_window']}")
     print(f"power_mw = {1e3 * power:.4f}")
     print(f"cmfb_settle_clock = {settle}")
     for name in ("s1_ph1", "s1_ph2", "s2_ph1", "s2_ph2"):

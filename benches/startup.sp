@@ -6,25 +6,35 @@ bhiloop start-up on a supply ramp with the clock running
 .include $ROOT/cells/integrator2.spice
 .include $ROOT/cells/bhiloop.spice
 
-.param tclk = 195.3125n
+.param tclk  = 195.3125n
+.param tramp = 10u
+.include $ROOT/benches/edge_steps.inc
 
 * ------------------------------------------------------------------------------
-* Bench sources; both supplies ramp from 0 to vdd in 10 us
+* Bench sources; supplies and bias current ramp together from 0 in 10 us
 * ------------------------------------------------------------------------------
-Vavdd  avdd 0 PWL(0 0 10u {vdd})
-Vdvdd  dvdd 0 PWL(0 0 10u {vdd})
-Vrefp  vrefp_s 0 0.55
+* The DC values give the settled operating point that the ramp is judged
+* against; the ramp itself starts from 0 V everywhere (uic).
+Vavdd  avdd 0 DC {vdd} PWL(0 0 {tramp} {vdd})
+Vdvdd  dvdd 0 DC {vdd} PWL(0 0 {tramp} {vdd})
+Vrefp  vrefp_s 0 DC 0.55 PWL(0 0 {tramp} 0.55)
 Rrefp  vrefp_s vrefp 20
-Vrefn  vrefn_s 0 0.05
+Vrefn  vrefn_s 0 DC 0.05 PWL(0 0 {tramp} 0.05)
 Rrefn  vrefn_s vrefn 20
-Vin    vin_s 0 0.3
+Vin    vin_s 0 DC 0.3 PWL(0 0 {tramp} 0.3)
 Rinp   vin_s vinp 200
 Rinn   vin_s vinn 200
-Ibias  avdd ibias 10u
+
+* bench current source: 10 uA reached with the supply, 100 Mohm output
+* resistance and 1 pF of cable on the pin
+Ibias  avdd ibias DC 10u PWL(0 0 {tramp} 10u)
+Ribias avdd ibias 100meg
+Cibias ibias 0 1p
+
 Vclk   clk_s 0 PULSE(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
 Rclk   clk_s clk 100
 Vcal   cal   0 0
-Vtrim5 trim5 0 {vdd}
+Vtrim5 trim5 0 DC {vdd} PWL(0 0 {tramp} {vdd})
 Vtrim4 trim4 0 0
 Vtrim3 trim3 0 0
 Vtrim2 trim2 0 0
@@ -35,15 +45,22 @@ Xdut avdd dvdd 0 vinp vinn vrefp vrefn ibias clk cal
 + trim5 trim4 trim3 trim2 trim1 trim0 bs bhiloop
 Cbs bs 0 100f
 
-.option method=gear rshunt=1e10 abstol=1e-11 vntol=1e-5
+.option method=gear rshunt=1e10 trtol=10
 .control
 set wr_singlescale
 set wr_vecnames
+
+* settled bias currents at the full supply
+op
+let settled1 = @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
+let settled2 = @n.xdut.xbias.xmb2.nsg13_lv_nmos[ids]
+echo "settled_ib1_a = $&settled1"
+echo "settled_ib2_a = $&settled2"
+
+* ramp, then 40 clocks of start-up and the 20-clock window
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vocm)
 + @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmb2.nsg13_lv_nmos[ids]
-* uic: every node starts at 0 V, as on a real power-up
-tran 1n 50u 0 2n uic
+tran 1n 21.71875u 0 2n uic
 wrdata startup.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vocm) @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmb2.nsg13_lv_nmos[ids]
-echo "startup_runs = 1"
 .endc
 .end

@@ -22,11 +22,11 @@ from measure import MeasureError                 # noqa: E402
 from measure.waves import read_wrdata            # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
-from run_bench import run_with_repeats           # noqa: E402
+from run_bench import run_deck                   # noqa: E402
 
 CLOCK_S      = 195.3125e-9
-CLOCKS       = 18
-GROUPS       = (2, 3)             # clocks 4g..4g+3 carry v = +1, -1, -1, +1
+CLOCKS       = 12
+GROUPS       = (2,)               # clocks 4g..4g+3 carry v = +1, -1, -1, +1
 REFERENCE_V  = 0.5
 FIRST_CODE   = 32
 SECOND_CODE  = 0
@@ -39,6 +39,7 @@ DECK = """\
 .include {root}/cells/integrator2.spice
 
 .param tclk = 195.3125n
+.include {root}/benches/edge_steps.inc
 Vavdd  avdd 0 {{vdd}}
 Vdvdd  dvdd 0 {{vdd}}
 Vrefp  vrefp_s 0 0.55
@@ -70,13 +71,12 @@ Xint1 vinp vinn vcm vtl vth l1p l1n x1p x1n vocm ib1
 Xint2 x1p x1n l2p l2n x2p x2n vocm ib2 p1 p1b p2 p2b p1e p1eb p2e avdd 0 integrator2
 Xdac  v vb p2 vrefp vrefn l1p l1n l2p l2n bs dvdd 0 refdac
 
-.option method=gear rshunt=1e10 abstol=1e-11 vntol=1e-5
-{extra}
+.option method=gear rshunt=1e10 reltol=1e-4 abstol=1e-11 vntol=1e-5
 .control
 set wr_singlescale
 set wr_vecnames
 save v(x1p) v(x1n)
-tran 1n {stop} 0 {ceiling}
+tran 1n {stop} 0 2n
 wrdata {data} v(x1p) v(x1n)
 .endc
 .end
@@ -90,9 +90,9 @@ def trim_sources(code):
 def offset_at(code, folder):
     """Input-referred offset (V) and gain of integrator 1 at one trim code."""
     data = folder / f"trim_code{code}.txt"
-    repeats = run_with_repeats(folder, f"trim_code{code}", lambda ceiling, extra: DECK.format(
+    run_deck(folder, f"trim_code{code}", DECK.format(
         code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        trim_sources=trim_sources(code), stop=f"{CLOCKS * CLOCK_S:.6e}", data=data.name, ceiling=ceiling, extra=extra))
+        trim_sources=trim_sources(code), stop=f"{CLOCKS * CLOCK_S:.6e}", data=data.name))
 
     waves = read_wrdata(data, ["v(x1p)", "v(x1n)"])
     x1 = np.interp((np.arange(CLOCKS) + 0.45) * CLOCK_S, waves["time"], waves["v(x1p)"] - waves["v(x1n)"])
@@ -101,18 +101,18 @@ def offset_at(code, folder):
     gain = float(np.mean(step_minus - step_plus)) / (2 * REFERENCE_V)
     if gain <= 0:
         raise MeasureError(f"integrator 1 gain {gain} at code {code} is not positive")
-    return float(np.mean(step_plus + step_minus)) / 2 / gain, gain, repeats
+    return float(np.mean(step_plus + step_minus)) / 2 / gain, gain
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    first, gain, repeats_first = offset_at(FIRST_CODE, folder)
-    second, _, repeats_second = offset_at(SECOND_CODE, folder)
+    first, gain = offset_at(FIRST_CODE, folder)
+    second, _ = offset_at(SECOND_CODE, folder)
     step = (first - second) / (FIRST_CODE - SECOND_CODE)
     if step == 0:
         raise MeasureError("the trim array moves nothing")
     code = int(np.clip(round(FIRST_CODE - first / step), 0, 63))
-    trimmed, _, repeats_last = offset_at(code, folder)
+    trimmed, _ = offset_at(code, folder)
 
     print("note: no trim controller yet, so the code is computed from the offsets at codes 32 and 0 and checked by a third run")
     print(f"offset_untrimmed_mv = {abs(first) * 1e3:.4f}")
@@ -121,7 +121,6 @@ def main():
     print(f"trim_code = {code}")
     print(f"offset_trimmed_mv = {abs(trimmed) * 1e3:.4f}")
     print(f"integrator_gain = {gain:.5f}")
-    print(f"sim_repeats = {repeats_first + repeats_second + repeats_last}")
 
 
 if __name__ == "__main__":

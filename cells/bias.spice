@@ -21,8 +21,8 @@ XMb2    ib2   ibias vss   vss   sg13_lv_nmos w=0.9u  l=2u   ng=1
 Xrtop   avdd  vocm  vss   rppd     w=0.5u  l=115u  b=1
 Xrbot   vocm  vss   vss   rppd     w=0.5u  l=115u  b=1
 
-* The 30 kohm source needs 4 pF so that the refresh and Cs2 charge of each
-* clock moves VOCM by well under 1 mV.
+* The divider is a 60 kohm source, so VOCM carries 2 pF against the refresh
+* and Cs2 charge of each clock.
 Xcvocm  vocm  vss   cap_cmim w=36.5u l=36.5u
 
 .ends bias

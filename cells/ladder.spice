@@ -24,9 +24,9 @@ Xr03 t3    t2    vss rppd w=1u l=9.5u b=0
 Xr02 t2    t1    vss rppd w=1u l=9.5u b=0
 Xr01 t1    vrefn vss rppd w=1u l=9.5u b=0
 
-* tap decoupling
-* The tap impedance is about 10 kohm, so 4 pF on VCM keeps the per-clock
-* charge of the cal and trim switches below 1 mV of ripple and recovers in 40 ns.
+* tap decoupling, 2 pF on VCM and 1 pF on each trim tap
+* The taps see about 10 kohm. The trim switches dip vtl and vth by 12 to 15 mV
+* at each phase edge, and the dip decays with a 10 ns time constant.
 Xcvcm vcm vss cap_cmim w=36.5u l=36.5u
 Xcvtl vtl vss cap_cmim w=25.8u l=25.8u
 Xcvth vth vss cap_cmim w=25.8u l=25.8u

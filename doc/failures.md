@@ -23,7 +23,7 @@ The summing nodes, the Cs2 plates and the CMFB capacitor nodes have no DC path
 in phase 2, so the operating point was singular.
 
 Fix: the clocked benches set `rshunt=1e10`, a 10 Gohm path from every node to
-ground. At 0.3 V it leaks 30 pA, which moves a summing node by 6 fC a clock
+ground. At 0.3 V it leaks 30 pA, which moves a summing node by 6 aC a clock
 against 250 fC of signal charge at the smallest step (2.4e-5), and the
 summing-node common modes are printed so that a drift would show.
 
