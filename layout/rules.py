@@ -46,8 +46,8 @@ WIDE_RULES = [
     ("topmetal2_wide", TOPMETAL2, 5.0,  50.0, 5.00),
 ]
 
-# The reach of a tie is a polygon inscribed in the circle, so a distance reads
-# at most 2 nm long at 20 um and never short.
+# The reach of a tie is a polygon inscribed in the circle, so a distance can
+# read up to 2 nm long at 20 um.
 DISK_SIDES = 256
 SHOWN      = 10
 
