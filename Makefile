@@ -6,7 +6,11 @@ CONFIG  := signoff/bhiloop.toml
 CORNERS := tt ss_cold ff_hot
 BENCHES := modulator integrator stability startup trim
 
-.PHONY: all tables typ corners mc crossings trim model layout test signoff clean
+PYTHON_EXE ?= python3
+CORE_GDS   := build/layout/int1core.gds
+CORE_PLOT  := doc/plots/int1core_layout.png
+
+.PHONY: all tables typ corners mc crossings trim model gds layout test signoff clean
 
 all: test typ
 
@@ -41,8 +45,18 @@ crossings: cells/trimdac.spice
 trim: cells/trimdac.spice
 	signoff sim $(CONFIG) trim --corner tt
 
-model layout:
+model:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+# ------------------------------------------------------------------------------
+# Layout of the integrator 1 core
+# ------------------------------------------------------------------------------
+gds:
+	$(PYTHON_EXE) layout/int1core.py
+
+layout: gds
+	signoff run signoff/int1core.toml
+	$(PYTHON_EXE) layout/plot_layout.py $(CORE_GDS) $(CORE_PLOT)
 
 # ------------------------------------------------------------------------------
 # Checks
