@@ -139,16 +139,16 @@ class Pin:
 
 
 # ------------------------------------------------------------------------------
-# Devices, each drawn from x with its diffusion or body from y = 0
+# Devices, each in its own cell with its diffusion or body from (0, 0)
 # ------------------------------------------------------------------------------
-def mos(cell, x, element, width=None, fingers=None):
+def mos(cell, element, width=None, fingers=None):
     kind = "pmos" if "pmos" in element["model"] else "nmos"
     w = width or size(element["w"])
     ng = fingers or int(element.get("ng", 1))
     device = pcell(kind, {"w": "%gu" % w, "l": element["l"], "ng": ng})
-    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, 0)))
-    strips = [b.moved(x, 0) for b in shapes_of(device, "m1")]
-    gates = [b.moved(x, 0) for b in shapes_of(device, "poly")]
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+    strips = shapes_of(device, "m1")
+    gates = shapes_of(device, "poly")
     active = shapes_of(device, "activ")
     top = max(b.top for b in active)
     bottom = min(b.bottom for b in active)
@@ -181,14 +181,13 @@ def mos(cell, x, element, width=None, fingers=None):
 
     pins = [Pin(gate, first, top + 0.35, True), Pin(drain, drains[-1].center().x, middle, True),
             Pin(source, first, bottom - 0.405, False)]
-    right = max(strips[-1].right + 0.07, gates[-1].right)
-    return right - x, pins
+    return max(strips[-1].right + 0.07, gates[-1].right), pins
 
 
-def resistor(cell, x, element, up):
+def resistor(cell, element, up):
     body = pcell("rppd", {"w": element["w"], "l": element["l"], "b": int(element.get("b", 0))})
     bounds = body.dbbox().transformed(db.DTrans(1, False, 0, 0))
-    place = db.DTrans(1, False, x - bounds.left, -bounds.bottom)
+    place = db.DTrans(1, False, -bounds.left, -bounds.bottom)
     cell.insert(db.DCellInstArray(body.cell_index(), place))
     ends = sorted((b.transformed(place) for b in shapes_of(body, "m1")), key=lambda b: b.left)
     pins = []
@@ -198,16 +197,16 @@ def resistor(cell, x, element, up):
     return bounds.width(), pins
 
 
-def capacitor(cell, x, element):
+def capacitor(cell, element):
     """A cap_cmim with both plates brought up to Metal2 above its top edge."""
     w, l = size(element["w"]), size(element["l"])
     plate = pcell("cmim", {"w": element["w"], "l": element["l"]})
-    cell.insert(db.DCellInstArray(plate.cell_index(), db.DTrans(x + 0.6, 0.6)))
-    left, top = x + 0.6, 0.6 + l
+    cell.insert(db.DCellInstArray(plate.cell_index(), db.DTrans(0.6, 0.6)))
+    left, top = 0.6, 0.6 + l
     top_net, bottom_net = element["nets"][:2]
 
     # top plate: up through TopMetal2, down a stack clear of the plates
-    upper = shapes_of(plate, "tm1")[0].moved(x + 0.6, 0.6)
+    upper = shapes_of(plate, "tm1")[0].moved(0.6, 0.6)
     drop, via_y, pad_y = upper.left + 1.0, upper.top - 1.0, max(top, upper.top) + 2.7
     square(cell, "tv2", drop, via_y, 0.9)
     box(cell, "tm2", drop - 1.0, via_y - 1.0, drop + 1.0, pad_y + 1.0)
@@ -283,11 +282,11 @@ class Row:
             element = ELEMENTS[name]
             cell = layout.create_cell("%s_%d_%s" % (self.cell.name, number, name))
             if self.kind in ("nmos", "pmos"):
-                used, pins = mos(cell, 0.0, element, width, fingers)
+                used, pins = mos(cell, element, width, fingers)
             elif self.kind == "res":
-                used, pins = resistor(cell, 0.0, element, self.up)
+                used, pins = resistor(cell, element, self.up)
             else:
-                used, pins = capacitor(cell, 0.0, element)
+                used, pins = capacitor(cell, element)
             devices.append((cell, grid(used), pins))
         length = sum(used for _, used, _ in devices) + DEVICE_GAP * (len(devices) - 1)
 
@@ -411,13 +410,14 @@ halves = []
 for number in range(len(ROWS) + 1):
     halves.append([p for p in ROWS[number - 1].pins if p.up] if number else [])
     halves.append([p for p in ROWS[number].pins if not p.up] if number < len(ROWS) else array_pins)
-STRAPS = ["x1n", "l1n", "r1n", "s1n", "vss", "s1p", "r1p", "l1p", "x1p"]
+STRAPS = ["x1n", "l1n", "s1n", "r1n", "vss", "r1p", "s1p", "l1p", "x1p"]
 STRAP_PITCH, STRAP_WIDTH = 1.2, 0.4
+SUPPLIES = ("vss", "avdd")
 
 # ------------------------------------------------------------------------------
 # Spines: a Metal4 line near the pins of each net that spans half-channels
 # ------------------------------------------------------------------------------
-# The a and p nets sit on the left of centre; each pair gets mirrored spines.
+# Twin nets (a and b, p and n) get spines mirrored about the centre.
 def partner(net):
     if net.startswith("ota.") and net[-1] in "ab":
         other = net[:-1] + {"a": "b", "b": "a"}[net[-1]]
@@ -453,6 +453,8 @@ for net in sorted(reach, key=lambda n: (-(max(reach[n]) - min(reach[n])), n)):
         x = middle + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
         if free(x, low, high) and (not twin or abs(x) >= SPINE_PITCH and free(-x, low, high)):
             break
+    else:
+        sys.exit("int1core.py: no free place for the spine of %s" % net)
     spines[net] = x
     taken.append((x, low, high, SPINE_PITCH))
     if twin:
@@ -496,7 +498,6 @@ def pack(pins, order=None):
     return tracks, len(lanes)
 
 
-SUPPLIES = ("vss", "avdd")
 top = layout.create_cell("int1core")
 channels = []
 y = 0.0

@@ -5,7 +5,9 @@ int1core charge transfer with ideal phases
 * For the first eight clocks the summing nodes are held at VCM and the outputs
 * at VOCM, so the switched common-mode loops settle from a known start. After
 * that, every phase 2 moves the differential output by Cs1/Ci1 = 0.25 of the
-* 100 mV differential input, and the deck prints the error of three steps.
+* differential input, which is +100 mV for clocks 8 to 12 and -100 mV from
+* clock 13. Half the difference of the mean steps of the two signs is the
+* transfer gain, and half their sum the step that an offset adds per clock.
 
 .param tclk  = 195.3125n
 .param tgap  = 3n
@@ -21,8 +23,8 @@ Vavdd  avdd 0 {vdd}
 Vvcm   vcm  0 0.3
 Vvocm  vocm 0 {vdd/2}
 Iib    ib   0 5.4u
-Vinp   vinp 0 {0.3 + vstep/2}
-Vinn   vinn 0 {0.3 - vstep/2}
+Vinp   vinp 0 pwl(0 {0.3 + vstep/2} {13*tclk-20n} {0.3 + vstep/2} {13*tclk-19n} {0.3 - vstep/2})
+Vinn   vinn 0 pwl(0 {0.3 - vstep/2} {13*tclk-20n} {0.3 - vstep/2} {13*tclk-19n} {0.3 + vstep/2})
 
 * ------------------------------------------------------------------------------
 * Phases: phase 1 from 0, phase 2 from tclk/2, early copies fall 2 ns sooner
@@ -53,11 +55,17 @@ Srxn   x1n  vocm rst 0 bench_switch
 .model bench_switch sw(vt={vdd/2} vh=0.1 ron=200 roff=1e12)
 
 .option rshunt=1e10 reltol=1e-4
-.tran 0.5n {13*tclk} 0 2n
-.meas tran first_p find v(x1p) at={9*tclk + tclk/2 - 5n}
-.meas tran first_n find v(x1n) at={9*tclk + tclk/2 - 5n}
-.meas tran last_p  find v(x1p) at={12*tclk + tclk/2 - 5n}
-.meas tran last_n  find v(x1n) at={12*tclk + tclk/2 - 5n}
-.meas tran transfer_step_mv   param={1000 * abs(last_p - last_n - first_p + first_n) / 3}
-.meas tran transfer_error_pct param={100 * abs(abs(last_p - last_n - first_p + first_n) / 3 / (0.25 * vstep) - 1)}
+.tran 0.5n {17*tclk} 0 2n
+.meas tran plus_first_p  find v(x1p) at={9*tclk + tclk/2 - 5n}
+.meas tran plus_first_n  find v(x1n) at={9*tclk + tclk/2 - 5n}
+.meas tran plus_last_p   find v(x1p) at={12*tclk + tclk/2 - 5n}
+.meas tran plus_last_n   find v(x1n) at={12*tclk + tclk/2 - 5n}
+.meas tran minus_first_p find v(x1p) at={13*tclk + tclk/2 - 5n}
+.meas tran minus_first_n find v(x1n) at={13*tclk + tclk/2 - 5n}
+.meas tran minus_last_p  find v(x1p) at={16*tclk + tclk/2 - 5n}
+.meas tran minus_last_n  find v(x1n) at={16*tclk + tclk/2 - 5n}
+.meas tran step_plus_mv  param={1000 * (plus_last_p - plus_last_n - plus_first_p + plus_first_n) / 3}
+.meas tran step_minus_mv param={1000 * (minus_last_p - minus_last_n - minus_first_p + minus_first_n) / 3}
+.meas tran offset_step_uv     param={500 * (step_plus_mv + step_minus_mv)}
+.meas tran transfer_error_pct param={100 * abs(abs(step_plus_mv - step_minus_mv) / 2 / (250 * vstep) - 1)}
 .end
