@@ -10,7 +10,11 @@ CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
 BLOCKS    := clockgen comparator refdac stability integrator
 PACKAGES  := numpy scipy pytest matplotlib klayout
 
-.PHONY: all deps tables typ corners mc crossings trim model layout test signoff clean
+PYTHON_EXE ?= python3
+CORE_GDS   := build/layout/int1core.gds
+CORE_PLOT  := doc/plots/int1core_layout.png
+
+.PHONY: all deps tables typ corners mc crossings trim model gds layout test signoff clean
 
 all: test typ
 
@@ -64,8 +68,18 @@ crossings: deps cells/trimdac.spice
 trim: deps cells/trimdac.spice
 	signoff sim $(CONFIG) trim --corner tt
 
-model layout:
+model:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+# ------------------------------------------------------------------------------
+# Layout of the integrator 1 core
+# ------------------------------------------------------------------------------
+gds:
+	$(PYTHON_EXE) layout/int1core.py
+
+layout: gds
+	signoff run signoff/int1core.toml
+	$(PYTHON_EXE) layout/plot_layout.py $(CORE_GDS) $(CORE_PLOT)
 
 # ------------------------------------------------------------------------------
 # Checks
