@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 CORE_GDS   := build/layout/int1core.gds
 CORE_PLOT  := doc/plots/int1core_layout.png
 
-.PHONY: all deps tables typ corners mc crossings trim model gds layout test signoff clean
+.PHONY: all deps tables typ corners mc crossings trim model gds extracted layout test signoff clean
 
 all: test typ
 
@@ -76,6 +76,10 @@ model:
 # ------------------------------------------------------------------------------
 gds:
 	$(PYTHON_EXE) layout/int1core.py
+
+extracted: gds
+	signoff extract $(CONFIG) int1core
+	python3 layout/merge_fingers.py build/extracted/int1core.spice build/extracted/int1core.merged.spice
 
 layout: gds
 	signoff run signoff/int1core.toml

@@ -42,7 +42,9 @@ def clock_means(time, wave, starts):
         inside = (time >= start) & (time < start + CLOCK_S)
         if np.count_nonzero(inside) < 2:
             raise MeasureError(f"no samples in the clock from {start:.4e} s")
-        means.append(np.trapz(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+        span, values = time[inside], wave[inside]
+        area = np.sum(np.diff(span) * (values[1:] + values[:-1]) / 2)
+        means.append(area / (span[-1] - span[0]))
     return np.array(means)
 
 

@@ -71,7 +71,9 @@ Xint1 vinp vinn vcm vtl vth l1p l1n x1p x1n vocm ib1
 Xint2 x1p x1n l2p l2n x2p x2n vocm ib2 p1 p1b p2 p2b p1e p1eb p2e avdd 0 integrator2
 Xdac  v vb p2 vrefp vrefn l1p l1n l2p l2n bs dvdd 0 refdac
 
-.option method=gear rshunt=1e10 reltol=1e-4 abstol=1e-11 vntol=1e-5
+* Default tolerances: reltol 1e-4, abstol 1e-11 and vntol 1e-5 gave the same
+* offsets within 1 uV at tt (mismatch sample 2) for 1.6 times the CPU.
+.option method=gear rshunt=1e10
 .control
 set wr_singlescale
 set wr_vecnames

@@ -20,17 +20,15 @@ Xcore vinp vinn vcm l1p l1n r1p r1n s1p s1n x1p x1n vocm ib
 Xtrim trim5 trim4 trim3 trim2 trim1 trim0 r1p r1n vtl vth p1 p2 dvdd vss trimdac
 
 * ------------------------------------------------------------------------------
-* Estimated wire and plate loads
+* Estimated wire loads outside the core
 * ------------------------------------------------------------------------------
-* The summing node totals about 0.3 pF with the OTA input; Ci1 bottom plates
-* and the run to integrator 2 load each output with about 0.3 pF.
-Xws1p s1p vss cparasitic c=0.2p
-Xws1n s1n vss cparasitic c=0.2p
-Xwr1p r1p vss cparasitic c=0.05p
-Xwr1n r1n vss cparasitic c=0.05p
-Xwl1p l1p vss cparasitic c=0.08p
-Xwl1n l1n vss cparasitic c=0.08p
-Xwx1p x1p vss cparasitic c=0.3p
-Xwx1n x1n vss cparasitic c=0.3p
+* The core's own wiring and plates come from its extraction. These are the
+* runs to integrator 2, to the reference switches and to the trim array.
+Xwx1p x1p vss cparasitic c=0.05p
+Xwx1n x1n vss cparasitic c=0.05p
+Xwl1p l1p vss cparasitic c=0.03p
+Xwl1n l1n vss cparasitic c=0.03p
+Xwr1p r1p vss cparasitic c=0.02p
+Xwr1n r1n vss cparasitic c=0.02p
 
 .ends integrator1
