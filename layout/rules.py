@@ -191,12 +191,25 @@ def wide_spacing(top):
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
+def netlist_cells(path):
+    """Names of the subcircuits that a SPICE netlist defines."""
+    if not Path(path).is_file():
+        raise RuleError(f"{path}: no such netlist")
+    words = (line.split() for line in Path(path).read_text().splitlines())
+    return {line[1].lower() for line in words if len(line) > 1 and line[0].lower() == ".subckt"}
+
+
 def main(arguments):
+    netlist = None
+    if len(arguments) >= 2 and arguments[-2] == "--netlist":
+        netlist, arguments = arguments[-1], arguments[:-2]
     if len(arguments) not in (1, 2):
-        print("usage: rules.py GDS [TOPCELL]", file=sys.stderr)
+        print("usage: rules.py GDS [TOPCELL] [--netlist SPICE]", file=sys.stderr)
         return 2
     try:
         top = Flat(*arguments)
+        if netlist is not None and top.cell.name.lower() not in netlist_cells(netlist):
+            raise RuleError(f"{netlist} defines no subcircuit {top.cell.name}, so the GDS is not of this circuit")
         metals = {layer for _, layer, *_ in WIDE_RULES}
         if all(top.region(layer).is_empty() for layer in metals):
             raise RuleError(f"cell {top.cell.name} has no shapes on Metal1 to Metal5 or TopMetal2")

@@ -285,3 +285,21 @@ def test_no_metal_fails(tmp_path):
     result = run(write_gds(tmp_path, [(NWELL, (0, 0, 5, 5))]))
     assert result.returncode != 0
     assert "no shapes on Metal1" in result.stderr
+
+
+@pytest.mark.parametrize("defined, passes", [("top", True), ("other", False)])
+def test_netlist_must_define_the_top_cell(tmp_path, defined, passes):
+    path = write_gds(tmp_path, pair(METAL1, 0.31, 0.22, 5))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f"* cells\n.subckt {defined} a b\nR1 a b 1k\n.ends {defined}\n")
+    result = run(path, "top", "--netlist", netlist)
+    assert (result.returncode == 0) == passes
+    if not passes:
+        assert "defines no subcircuit top" in result.stderr
+        assert result.stdout == ""
+
+
+def test_missing_netlist_fails(tmp_path):
+    result = run(write_gds(tmp_path, pair(METAL1, 0.31, 0.22, 5)), "top", "--netlist", tmp_path / "absent.spice")
+    assert result.returncode != 0
+    assert "no such netlist" in result.stderr
