@@ -23,6 +23,12 @@ XMlna   outa  outb  dia   vss   sg13_lv_nmos w=1u   l=0.13u
 XMlnb   outb  outa  dib   vss   sg13_lv_nmos w=1u   l=0.13u
 XMlpa   outa  outb  dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
 XMlpb   outb  outa  dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
+* 20 fF on each latch node slows regeneration from a 30 to 50 ps time
+* constant to 70 to 140 ps (tt). Bare, a time step of about one time constant
+* made the latch's Jacobian nearly singular, and with no voltage limiting in
+* the kit's models one Newton update could run the nodes to NaN.
+Xcla    outa  vss   cap_cmim w=3.65u l=3.65u
+Xclb    outb  vss   cap_cmim w=3.65u l=3.65u
 
 * ------------------------------------------------------------------------------
 * Precharge while clk is low

@@ -133,3 +133,97 @@ A second reading of the plan raised two cases on the offset trim.
        the same x1 level, divided by the measured gain, before and after the
        search.
      - trim bench (``benches/trim.py``).
+
+3. Review of the first circuit
+==============================
+
+The first transistor circuit was reviewed by reading its netlists and
+benches, by a clean-clone CI run, and by short runs of the modulator deck with
+other simulator settings. The table gives each finding with the repair made
+and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The clocked benches repeated a run that stopped with 'timestep too
+       small' under other tolerance, shunt and step settings, so the two
+       modulator runs, or trim's runs at two codes, could come from different
+       settings.
+     - serious
+     - The collapse was traced to Newton divergence in the comparator latch
+       when one long step crosses an internal phase edge, with no voltage
+       limiting in the kit's OSDI models. Two bench sources that drive
+       nothing put breakpoints on the clock generator's edges
+       (``benches/edge_steps.inc``). Every deck carries one option set and a
+       collapse fails its bench; the repeat is gone.
+     - every clocked bench at every corner in the sign-off run, none
+       repeated.
+   * - C2
+     - 453 CPU minutes and 84 minutes of wall time for one CI run; a 300-clock
+       run cost 30 CPU minutes.
+     - serious
+     - Default tolerances with trtol 10 on the whole loop, default tolerances
+       on the integrator and trim benches after a tight run gave the same
+       figures, trim runs of 12 clocks, a start-up run that ends after its
+       window, and the drawn core's extraction simulated with its fingers
+       joined.
+     - CPU per bench and CI total in the README.
+   * - C3
+     - The start-up rows could not fail: ideal bench current from t = 0 and
+       errors read 100 clocks after the ramp.
+     - serious
+     - The bench current ramps with the supplies through 100 Mohm and 1 pF.
+       Both errors are read over the 20 clocks after ramp end plus 40 clocks,
+       common modes against VOCM, currents against the full-supply operating
+       point, and the run ends there.
+     - startup bench, rows startup_cm_error and startup_bias_error.
+   * - C4
+     - The stability bench loaded OTA1 with 0.1 pF where the cell has 0.3 pF
+       and held the summing nodes at 0.30 V where the loop sits at 0.32 to
+       0.37 V.
+     - serious
+     - Loads and levels are taken from the cells and from a clocked run of
+       the integrators.
+     - stability bench, rows ota_phase_margin and cmfb_phase_margin.
+   * - C5
+     - cmfb_settle_clock, drive_overlap_ns, op_tran_delta_mv and the
+       summing-node common modes printed with no limit.
+     - serious
+     - Each is a row of the project's own in ``signoff/bhiloop.toml``.
+     - rows cmfb_settle_clock, drive_overlap, s1_common_mode_ph1/ph2,
+       s2_common_mode_ph1/ph2 and the stability bench's own rows.
+   * - C6
+     - Under the planted CMFB swap one stability run lost its operating
+       point, so the fault was a listed miss.
+     - serious
+     - The operating point was mended at its cause in the stability bench.
+     - fault ota1_cmfb_swap, caught at every corner.
+   * - C7
+     - OTA2's output common mode sat 14 to 30 mV below VOCM.
+     - minor
+     - Replica and load mirror matched at their cause in OTA2.
+     - stability bench output common-mode rows, startup_cm_error.
+   * - C8
+     - OTA1 crossed over at 20.3 MHz at ss, 1.08 V, 85 C against 25 MHz.
+     - minor
+     - More first-stage current.
+     - stability bench crossover rows.
+   * - C9
+     - The integrator bench kept x1 within 0.125 V of its start.
+     - minor
+     - Groups of steps are also read with x1 near +0.48 V and -0.39 V, beside
+       the 0.425 V that the loop reaches at 0.8 of full scale.
+     - integrator bench (``cte_high_*`` and ``cte_low_*``, in cte_pct).
+   * - C10
+     - Comments stated values the netlists did not have.
+     - minor
+     - VOCM is a 60 kohm source with 2 pF, VCM carries 2 pF and the trim taps
+       1 pF with a 12 to 15 mV dip, and the leak charge is 6 aC.
+     - read against the netlists.

@@ -50,10 +50,23 @@ so the 20 ohm stayed. The clocked benches run through run_bench.py, which
 starts each run with a relative tolerance of 1e-4, repeats a collapsed run
 with a 100 Gohm node shunt (which let a failed ss_cold operating point
 converge) and then with a 1 ns ceiling and a 1 Gohm shunt, and prints the
-count as sim_repeats. The cause is not found. While it was being chased, the clock
-generator's rppd delays were replaced by long-channel inverters into the same
-cmim (1.24 to 1.80 ns of lead, 3.0 to 4.8 ns of non-overlap over corners),
-and that change stays.
+count as sim_repeats. While it was being chased, the clock generator's rppd
+delays were replaced by long-channel inverters into the same cmim (1.24 to
+1.80 ns of lead, 3.0 to 4.8 ns of non-overlap over corners), and that change
+stays.
+
+Cause, found later on a deterministic case (the modulator deck at tt with
+KLU, 8.5 clocks) and on a Sparse one: a time step of 0.45 to 0.66 ns crosses
+a fast internal phase edge (p1 falling) and Newton diverges in the comparator
+latch. The kit's OSDI models have no voltage limiting, so the iterates run to
+kilovolts and turn NaN, and every retry starts from that NaN vector. The node
+that ngspice names is only the first failing one in netlist order.
+
+Fix: two bench sources that drive nothing (benches/edge_steps.inc) put
+breakpoints 1.5 to 7.4 ns after every clk edge, so each internal phase edge
+starts with a short step. The repeats and sim_repeats are gone. Every deck
+carries one option set, and a collapsed run fails its bench. The sources
+must move with the clock generator's delays.
 
 ## 5. Comparator hysteresis from the latch
 
@@ -92,7 +105,7 @@ did not strictly increase.
 Fix: the reader keeps repeated scale values and refuses only a scale that
 steps back, and its test now checks both.
 
-## 9. Planted CMFB fault voided by an operating point (open)
+## 9. Planted CMFB fault voided by an operating point
 
 With the two CMFB control nets of OTA1 swapped, every stability run printed a
 CMFB margin of 0 deg, as it should, but the run at ff_hot, -40 C and 1.32 V
