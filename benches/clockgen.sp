@@ -34,7 +34,10 @@ Cp1sb  p1sb   0     0.2p
 Cp1c   p1c    0     0.2p
 Cp1cb  p1cb   0     0.2p
 
-.option method=gear reltol=1e-4
+* noopiter: the operating point goes straight to gmin stepping. Plain Newton
+* from all nodes at 0 V failed on the inverter chains at ss, 1.08 V, -40 C
+* with fast passives, and gmin and source stepping could not recover after it.
+.option method=gear reltol=1e-4 noopiter
 .save v(dvdd) v(clk) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb) v(p1s) v(p1sb) v(p1c) v(p1cb) i(Vdvdd)
 
 .control

@@ -113,3 +113,18 @@ also lost its operating point, which voids the row, and sign-off counts a
 crash as no catch. The fault stays in as a listed miss in signoff/pending
 until the stability bench gets the same node-shunt repeats as the clocked
 benches.
+
+## 10. Time step collapse again with the core extracted
+
+With the drawn core's extraction in the loop, the -0.4 modulator run at tt
+stopped with 'timestep too small' at clock 27, 6.0 ns after the clock edge,
+while the comparator latch regenerated. The steps there were already short
+(45 ps), about one regeneration time constant of the bare latch (30 to 50 ps
+at tt). At that step the latch's Jacobian is nearly singular, and with no
+voltage limiting in the kit's models one Newton update ran the nodes to NaN.
+The edge breakpoints of entry 4 cannot help inside the regeneration.
+
+Fix: 20 fF of cap_cmim on each latch node, which slows regeneration to 70 to
+140 ps. The deterministic case then ran through, and the comparator bench
+gives a 1 mV decision in 3.6 ns at ss_cold (40 ns allowed) with no wrong
+decision at any corner.
