@@ -343,10 +343,13 @@ for row in ROWS:
 UNIT = ELEMENTS["Ci1p1"]
 UNIT_SIDE = size(UNIT["w"])
 PITCH = UNIT_SIDE + 2.8
+ROW_PITCH = UNIT_SIDE + 4.7
 PATTERN = "PNNPNPPN"
 COLUMNS, LINES = len(PATTERN) + 2, 7
+MIDDLE = LINES // 2
 TOP_SLOTS = [1.7, 5.8, 9.9]
 BOTTOM_SLOTS = [12.7, 14.3, 15.9]
+TM1_WIDTH, TM1_SPACE = 1.9, 1.64
 
 
 def unit_nets(line, column):
@@ -371,32 +374,103 @@ def slot(column, offset):
     return x + (offset if column < COLUMNS // 2 else UNIT_SIDE - offset)
 
 
+def centre_y(line):
+    return line * ROW_PITCH + UNIT_SIDE / 2
+
+
 array = layout.create_cell("capacitor_array")
 array_pins = []
 unit_cell = pcell("cmim", {"w": UNIT["w"], "l": UNIT["l"]})
+plate = shapes_of(unit_cell, "tm1")[0]
+ARRAY_WIDTH = COLUMNS * PITCH - 2.8
+
+# The upper Ci1 rows reach the summing nodes through TopMetal1 buses above the
+# array, so no summing-node line crosses the Cs1 row. A vss line closes the
+# stack, so both buses have the same neighbours.
+SUMMING = [ELEMENTS["Ci1%s1" % side]["nets"][0] for side in "pn"]
+bus_y = {}
+y = (LINES - 1) * ROW_PITCH + plate.top + TM1_SPACE + TM1_WIDTH / 2
+for net in SUMMING + ["vss"]:
+    bus_y[net] = grid(y)
+    y += TM1_WIDTH + TM1_SPACE
+exit_column = {net: 0 if PATTERN[0].lower() == net[-1] else COLUMNS - 1 for net in SUMMING}
+bus_x = {net: [slot(exit_column[net], TOP_SLOTS[1])] for net in SUMMING}
+
+# Cs1 bottom plates on a Metal3 rail along the Cs1 row, one a side, which
+# leaves through the dummy column on the side of its spine (n-side on the
+# left). No left-plate line then passes under a Ci1 unit, and under the array
+# the left plates come down outside every summing-node strap.
+LEFT_PLATES = [ELEMENTS["Cs1%s1" % side]["nets"][1] for side in "pn"]
+RAIL_SLOT = 0.6
+rail_y = {LEFT_PLATES[0]: centre_y(MIDDLE) + 3.0, LEFT_PLATES[1]: centre_y(MIDDLE) - 3.0}
+rail_column = {LEFT_PLATES[0]: COLUMNS - 1, LEFT_PLATES[1]: 0}
+rail_x = {net: [slot(rail_column[net], RAIL_SLOT)] for net in LEFT_PLATES}
+
 for column in range(COLUMNS):
     tops, bottoms = column_nets(column)
     top_x = {net: slot(column, TOP_SLOTS[i]) for i, net in enumerate(tops)}
     bottom_x = {net: slot(column, BOTTOM_SLOTS[i]) for i, net in enumerate(bottoms)}
     for line in range(LINES):
-        x, y = column * PITCH, line * PITCH
+        x, y = column * PITCH, line * ROW_PITCH
         array.insert(db.DCellInstArray(unit_cell.cell_index(), db.DTrans(x, y)))
         top, bottom = unit_nets(line, column)
-        square(array, "tv2", top_x[top], y + UNIT_SIDE / 2, 0.9)
-        via(array, "v4", bottom_x[bottom], y + UNIT_SIDE / 2, count=2)
+        square(array, "tv2", top_x[top], centre_y(line), 0.9)
+        via(array, "v4", bottom_x[bottom], rail_y.get(bottom, centre_y(line)), count=2)
+        if bottom in rail_y:
+            via(array, "v3", bottom_x[bottom], rail_y[bottom])
+            rail_x[bottom].append(bottom_x[bottom])
+
     # each line runs up to the highest unit of its net
     highest = {}
     for line in range(LINES):
         for net in unit_nets(line, column):
-            highest[net] = line * PITCH + UNIT_SIDE / 2 + 1.0
+            highest[net] = centre_y(line) + 1.0
     for net, x in top_x.items():
-        box(array, "tm2", x - 1.0, -3.5, x + 1.0, highest[net])
+        if net in SUMMING:
+            box(array, "tm2", x - 1.0, -3.5, x + 1.0, centre_y(MIDDLE - 1) + 1.0)
+            box(array, "tm2", x - 1.0, centre_y(MIDDLE + 1) - 1.0, x + 1.0, bus_y[net] + 1.0)
+            square(array, "tv2", x, bus_y[net], 0.9)
+            bus_x[net].append(x)
+        else:
+            box(array, "tm2", x - 1.0, -3.5, x + 1.0, highest[net])
         stack(array, x, -2.5, "m4", "tm2")
         array_pins.append(Pin(net, x, -2.5, False, "m4"))
     for net, x in bottom_x.items():
+        if net in rail_y:
+            continue
         box(array, "m4", x - 0.3, -2.5, x + 0.3, highest[net])
         array_pins.append(Pin(net, x, -2.5, False, "m4"))
-ARRAY_WIDTH = COLUMNS * PITCH - 2.8
+
+# buses, their drops over the dummy columns and the vss line beyond them
+for net in SUMMING:
+    x = bus_x[net][0]
+    square(array, "tv2", x, bus_y[net], 0.9)
+    box(array, "tm2", x - 1.0, -3.5, x + 1.0, bus_y[net] + 1.0)
+    stack(array, x, -2.5, "m4", "tm2")
+    array_pins.append(Pin(net, x, -2.5, False, "m4"))
+    box(array, "tm1", min(bus_x[net]) - 1.0, bus_y[net] - TM1_WIDTH / 2,
+        max(bus_x[net]) + 1.0, bus_y[net] + TM1_WIDTH / 2)
+box(array, "tm1", -0.6, bus_y["vss"] - TM1_WIDTH / 2, ARRAY_WIDTH + 0.6, bus_y["vss"] + TM1_WIDTH / 2)
+for column in (0, COLUMNS - 1):
+    x = slot(column, TOP_SLOTS[0])
+    box(array, "tm2", x - 1.0, centre_y(LINES - 1), x + 1.0, bus_y["vss"] + 1.0)
+    square(array, "tv2", x, bus_y["vss"], 0.9)
+
+# left-plate rails and their drops
+for net in LEFT_PLATES:
+    x, y = rail_x[net][0], rail_y[net]
+    via(array, "v3", x, y)
+    box(array, "m4", x - 0.3, -2.5, x + 0.3, y + 0.3)
+    array_pins.append(Pin(net, x, -2.5, False, "m4"))
+    box(array, "m3", min(rail_x[net]) - 0.2, y - 0.2, max(rail_x[net]) + 0.2, y + 0.2)
+
+# A vss line on TopMetal1 in every gap between rows stops the fringe of the
+# top plates onto the next row's bottom plate and onto the Metal4 lines below.
+for line in range(LINES - 1):
+    y = grid((line * ROW_PITCH + plate.top + (line + 1) * ROW_PITCH + plate.bottom) / 2)
+    box(array, "tm1", -0.6, y - TM1_WIDTH / 2, ARRAY_WIDTH + 0.6, y + TM1_WIDTH / 2)
+    for column in range(COLUMNS):
+        square(array, "tv2", slot(column, TOP_SLOTS[0]), y, 0.9)
 for pin in array_pins:
     pin.x -= ARRAY_WIDTH / 2
 
@@ -410,8 +484,13 @@ halves = []
 for number in range(len(ROWS) + 1):
     halves.append([p for p in ROWS[number - 1].pins if p.up] if number else [])
     halves.append([p for p in ROWS[number].pins if not p.up] if number < len(ROWS) else array_pins)
-STRAPS = ["x1n", "l1n", "s1n", "r1n", "vss", "r1p", "s1p", "l1p", "x1p"]
+STRAPS = ["x1n", "x1p", "r1n", "r1p", "vss", "s1n", "s1p", "vss", "l1n", "l1p"]
 STRAP_PITCH, STRAP_WIDTH = 1.2, 0.4
+
+# Over the input pair the summing nodes sit between the output pair, and p1sb
+# takes the last lane, where no summing-node stub crosses it.
+INPUT_LANES = [("l1n", "l1p"), "ota.o1a", "s1n", "s1p", "ota.o1b", "p1sb"]
+ORDERS = {2 * (len(ROWS) - 1): INPUT_LANES, 2 * len(ROWS) + 1: STRAPS}
 SUPPLIES = ("vss", "avdd")
 
 # ------------------------------------------------------------------------------
@@ -441,6 +520,11 @@ for half, pins in enumerate(halves):
             centre[pin.net].append(pin.x)
 taken = [(pin.x, len(halves) - 1, len(halves) - 1, 1.2) for pin in array_pins]
 spines = {}
+
+# vss runs up past the summing-node spines, so it gets a mirrored pair of
+# spines that shield both sides alike
+PAIRED = ("vss",)
+shadow = {}
 for net in sorted(reach, key=lambda n: (-(max(reach[n]) - min(reach[n])), n)):
     if len(reach[net]) < 2 or net in spines:
         continue
@@ -449,9 +533,10 @@ for net in sorted(reach, key=lambda n: (-(max(reach[n]) - min(reach[n])), n)):
     if twin:
         low, high = min(low, *reach[twin]), max(high, *reach[twin])
     middle = grid(sum(centre[net]) / len(centre[net]))
+    mirrored = twin or net in PAIRED
     for step in range(2000):
         x = middle + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
-        if free(x, low, high) and (not twin or abs(x) >= SPINE_PITCH and free(-x, low, high)):
+        if free(x, low, high) and (not mirrored or abs(x) >= SPINE_PITCH and free(-x, low, high)):
             break
     else:
         sys.exit("int1core.py: no free place for the spine of %s" % net)
@@ -459,7 +544,14 @@ for net in sorted(reach, key=lambda n: (-(max(reach[n]) - min(reach[n])), n)):
     taken.append((x, low, high, SPINE_PITCH))
     if twin:
         spines[twin] = -x
+    elif mirrored:
+        shadow[net] = -x
+    if mirrored:
         taken.append((-x, low, high, SPINE_PITCH))
+
+
+def spine_places(net):
+    return [place for place in (spines.get(net), shadow.get(net)) if place is not None]
 
 
 def pack(pins, order=None):
@@ -470,15 +562,22 @@ def pack(pins, order=None):
         nets[pin.net].append(pin.x)
     spans = {}
     for net, xs in nets.items():
-        xs = xs + ([spines[net]] if net in spines else [])
-        spans[net] = (min(xs) - 0.3, max(xs) + 0.3)
+        xs = xs + spine_places(net)
+        middle = (min(xs) + max(xs)) / 2
+        half = max((max(xs) - min(xs)) / 2 + 0.3, 0.4)
+        spans[net] = (middle - half, middle + half)
 
     def fits(lane, span):
         return all(span[1] + 0.3 < a or span[0] - 0.3 > b for a, b in lane)
 
-    lanes, tracks = [], {}
+    lanes, tracks = [], defaultdict(list)
     if order:
-        groups = [[net] for net in order if net in nets]
+        groups = [[net] if isinstance(net, str) else list(net) for net in order]
+        missing = set(nets) - {net for group in groups for net in group}
+        if missing:
+            sys.exit("int1core.py: no lane given for %s" % ", ".join(sorted(missing)))
+        groups = [[net for net in group if net in nets] for group in groups]
+        groups = [group for group in groups if group]
     else:
         twins = sorted({tuple(sorted((net, partner(net)))) for net in nets if partner(net) in nets})
         lone = sorted((net for net in nets if partner(net) not in nets), key=lambda n: (n not in SUPPLIES, n))
@@ -494,7 +593,7 @@ def pack(pins, order=None):
             lanes.append([])
         for net in group:
             lanes[number].append(spans[net])
-            tracks[net] = (number, spans[net])
+            tracks[net].append((number, spans[net]))
     return tracks, len(lanes)
 
 
@@ -504,8 +603,8 @@ y = 0.0
 for number in range(len(ROWS) + 1):
     lower_pins, upper_pins = halves[2 * number], halves[2 * number + 1]
     last = number == len(ROWS)
-    lower, lower_count = pack(lower_pins)
-    upper, upper_count = pack(upper_pins, STRAPS if last else None)
+    lower, lower_count = pack(lower_pins, ORDERS.get(2 * number))
+    upper, upper_count = pack(upper_pins, ORDERS.get(2 * number + 1))
     upper_pitch = STRAP_PITCH if last else TRACK_PITCH
     height = 2 * CHANNEL_MARGIN + lower_count * TRACK_PITCH + upper_count * upper_pitch + 0.6
     channels.append((y, height, (lower, lower_pins, 1, TRACK_PITCH, TRACK),
@@ -530,23 +629,26 @@ track_y = defaultdict(list)
 for base, height, *sides in channels:
     for tracks, pins, sign, pitch, width in sides:
         start = base + CHANNEL_MARGIN if sign > 0 else base + height - CHANNEL_MARGIN
-        places = {}
-        for net, (number, span) in tracks.items():
-            ty = grid(start + sign * (number * pitch + width / 2))
-            places[net] = ty
-            box(top, "m3", span[0] + 0.15, ty - width / 2, span[1] - 0.15, ty + width / 2)
-            track_y[net].append(ty)
+        places = defaultdict(list)
+        for net, lanes in tracks.items():
+            for number, span in lanes:
+                ty = grid(start + sign * (number * pitch + width / 2))
+                places[net].append(ty)
+                box(top, "m3", span[0] + 0.15, ty - width / 2, span[1] - 0.15, ty + width / 2)
+                track_y[net].append(ty)
         for pin in pins:
-            ty = places[pin.net]
+            far = max(places[pin.net], key=lambda ty: abs(ty - pin.y))
             metal, cut = ("m2", "v2") if pin.kind == "m2" else ("m4", "v3")
-            box(top, metal, pin.x - STUB / 2, min(pin.y, ty), pin.x + STUB / 2, max(pin.y, ty))
-            via(top, cut, pin.x, ty)
+            box(top, metal, pin.x - STUB / 2, min(pin.y, far), pin.x + STUB / 2, max(pin.y, far))
+            for ty in places[pin.net]:
+                via(top, cut, pin.x, ty)
 
-for net, x in spines.items():
+for net in spines:
     low, high = min(track_y[net]), max(track_y[net])
-    box(top, "m4", x - TRACK / 2, low - 0.3, x + TRACK / 2, high + 0.3)
-    for ty in track_y[net]:
-        via(top, "v3", x, ty)
+    for x in spine_places(net):
+        box(top, "m4", x - TRACK / 2, low - 0.3, x + TRACK / 2, high + 0.3)
+        for ty in track_y[net]:
+            via(top, "v3", x, ty)
 
 # ------------------------------------------------------------------------------
 # Port labels, on the spine or else on the track

@@ -100,3 +100,66 @@ also lost its operating point, which voids the row, and sign-off counts a
 crash as no catch. The fault stays in as a listed miss in signoff/pending
 until the stability bench gets the same node-shunt repeats as the clocked
 benches.
+
+## 10. Direct coupling onto the summing nodes of the drawn core
+
+With the extracted core in the modulator benches, the charge-transfer error of
+integrator 1 at tt, 85 C and 1.08 V rose from 0.089% on the schematic to
+0.43%, and its small-step error (0.41%) stood far above its large-step error
+(0.15%). The extraction put 6.7 fF from each left plate onto its summing node,
+22 fF from x1 onto s1 and 2.2 fF from p1sb onto s1p alone.
+
+Cause: under the array the l1 straps ran beside the s1 straps on Metal3, 0.8 um
+apart for most of the array width, and the l1 stubs crossed the s1 straps. In
+the array the s1 lines on TopMetal2 crossed the Metal5 margin of every Cs1
+unit on their way to the upper Ci1 rows, the l1 lines on Metal4 ran up under
+the lower Ci1 rows, and every top plate fringed onto the bottom plate of the
+unit above and below. Over the input pair p1sb had the lane next to s1p only,
+and the single vss spine ran on the p side, where it shielded s1p and not s1n.
+
+Fix, in layout/int1core.py:
+
+- A vss line on TopMetal1 lies in every gap between rows, for which the row
+  pitch grew by 1.9 um.
+- The upper Ci1 rows reach s1p and s1n through TopMetal1 buses above the
+  array, which come down over the dummy columns, so no s1 line crosses the Cs1
+  row.
+- The Cs1 bottom plates of each side are joined by a Metal3 rail under the Cs1
+  row, which leaves through the dummy column on the side of its spine.
+- The straps are stacked x1, r1, vss, s1, vss, l1 from the array down, so no
+  l1 line crosses an s1 strap and no s1 line crosses an l1 strap.
+- Over the input pair the s1 lanes sit between o1a and o1b, with p1sb in the
+  last lane, and vss gets a mirrored pair of spines.
+
+The core stays within its area row at 61,196 um2 against 62,000 um2, and
+passes DRC and LVS. The extraction (make extracted) gives these couplings onto
+the summing nodes, in fF.
+
+| Pair                  | Before       | After         |
+|-----------------------|--------------|---------------|
+| l1p-s1p, l1n-s1n      | 6.71, 6.73   | 0.093, 0.088  |
+| l1n-s1p, l1p-s1n      | 0.255, 0.263 | 0.019, 0.017  |
+| vinp-s1p, vinn-s1n    | 0.003, 0.008 | 0.003, 0.002  |
+| x1p-s1p, x1n-s1n      | 21.9, 22.0   | 20.9, 20.9    |
+| x1n-s1p, x1p-s1n      | 1.43, 1.33   | 1.43, 1.39    |
+| r1p-s1p, r1n-s1n      | 46.7, 46.8   | 26.9, 27.0    |
+| p1sb-s1p, p1sb-s1n    | 2.15, 0.17   | 0.115, 0.117  |
+| p2e-s1p, p2e-s1n      | 0.135, 0.135 | 0.135, 0.135  |
+| p1s-s1p, p1s-s1n      | 0.027, 0.035 | 0.028, 0.027  |
+| s1n-s1p               | 18.5         | 34.0          |
+| vss-s1p, vss-s1n      | 73.7, 73.0   | 172.7, 171.6  |
+
+Of the x1-s1 coupling, 19.4 fF is the fringe of each Ci1 unit's top plate onto
+its own bottom plate (1.21 fF for a lone unit in Magic), which every Cs1 unit
+has as well. The rest, about 1.5 fF a side, comes from the neighbouring units
+and the lines across the row gaps. Shields between the columns would need
+about 15 um more width, which the area row does not leave. The integrator
+bench at tt (signoff sim signoff/bhiloop.toml integrator --corner tt) now gives
+the following errors, in percent, against 0.044 to 0.089 on the schematic.
+
+| Run           | cte    | mid large | mid small | high large | high small | low large | low small |
+|---------------|--------|-----------|-----------|------------|------------|-----------|-----------|
+| -40 C, 1.08 V | 0.0381 | 0.0349    | 0.0381    | 0.0309     | 0.0374     | 0.0256    | 0.0258    |
+| -40 C, 1.32 V | 0.0289 | 0.0265    | 0.0289    | 0.0190     | 0.0272     | 0.0170    | 0.0207    |
+| 85 C, 1.08 V  | 0.0597 | 0.0589    | 0.0522    | 0.0597     | 0.0585     | 0.0532    | 0.0479    |
+| 85 C, 1.32 V  | 0.0430 | 0.0430    | 0.0391    | 0.0347     | 0.0355     | 0.0340    | 0.0327    |
