@@ -77,8 +77,10 @@ model:
 gds:
 	$(PYTHON_EXE) layout/int1core.py
 
+# The core's own configuration has no extracted key, so Magic runs on the
+# current GDS instead of handing back the last merged netlist.
 extracted: gds
-	signoff extract $(CONFIG) int1core
+	signoff extract signoff/int1core.toml int1core
 	python3 layout/merge_fingers.py build/extracted/int1core.spice build/extracted/int1core.merged.spice
 
 layout: gds

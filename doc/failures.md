@@ -163,3 +163,13 @@ the following errors, in percent, against 0.044 to 0.089 on the schematic.
 | -40 C, 1.32 V | 0.0289 | 0.0265    | 0.0289    | 0.0190     | 0.0272     | 0.0170    | 0.0207    |
 | 85 C, 1.08 V  | 0.0597 | 0.0589    | 0.0522    | 0.0597     | 0.0585     | 0.0532    | 0.0479    |
 | 85 C, 1.32 V  | 0.0430 | 0.0430    | 0.0391    | 0.0347     | 0.0355     | 0.0340    | 0.0327    |
+
+## 11. make extracted returned the previous netlist
+
+make extracted ran signoff extract on signoff/bhiloop.toml, whose int1core
+entry names the merged netlist as its extraction. On a clean build it failed
+for want of that file, and after any earlier build it handed back the last
+merged netlist instead of extracting the new GDS.
+
+Fix: make extracted now extracts through signoff/int1core.toml, which has no
+extracted key, so Magic runs on the current GDS before the fingers are joined.
