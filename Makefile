@@ -40,10 +40,10 @@ cells/trimdac.spice: cells/gen_trimdac.py
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
-typ: deps cells/trimdac.spice
+typ: deps extracted cells/trimdac.spice
 	signoff sim $(CONFIG) modulator --corner tt
 
-corners: deps cells/trimdac.spice
+corners: deps extracted cells/trimdac.spice
 	@for bench in $(BENCHES); do \
 	  for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$bench.$$corner || exit 1; \
@@ -53,19 +53,19 @@ corners: deps cells/trimdac.spice
 	  signoff sim $(CROSSED) modulator_fs08 --corner $$corner --out build/corners/modulator_fs08.$$corner || exit 1; \
 	done
 
-mc: deps cells/trimdac.spice
+mc: deps extracted cells/trimdac.spice
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) trim --corner $$corner --samples 8 --out build/mc/trim.$$corner || exit 1; \
 	done
 
-crossings: deps cells/trimdac.spice
+crossings: deps extracted cells/trimdac.spice
 	@status=0; for corner in $(CROSSINGS); do \
 	  for bench in $(BLOCKS); do \
 	    signoff sim $(CROSSED) $$bench --corner $$corner --out build/crossings/$$bench.$$corner || status=1; \
 	  done; \
 	done; exit $$status
 
-trim: deps cells/trimdac.spice
+trim: deps extracted cells/trimdac.spice
 	signoff sim $(CONFIG) trim --corner tt
 
 model:
@@ -93,7 +93,8 @@ layout: gds
 test: deps
 	python3 -m pytest -q tests
 
-signoff: deps cells/trimdac.spice
+signoff: deps extracted cells/trimdac.spice
+	signoff run signoff/int1core.toml
 	signoff run $(CONFIG)
 
 clean:
