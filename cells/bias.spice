@@ -9,10 +9,13 @@
 * ------------------------------------------------------------------------------
 * gm/ID 10 at 2.5 uA per finger, nmos tt L=2u table
 * The outputs sit near 0.7 V against 0.41 V on the diode, so they carry about
-* 8% more than the finger ratio (5.4 and 2.7 uA at tt).
+* 8% more than the finger ratio (5.4 and 3.4 uA at tt).
 XMbn    ibias ibias vss   vss   sg13_lv_nmos w=3.6u  l=2u   ng=4
 XMb1    ib1   ibias vss   vss   sg13_lv_nmos w=1.8u  l=2u   ng=2
-XMb2    ib2   ibias vss   vss   sg13_lv_nmos w=0.9u  l=2u   ng=1
+* One finger a quarter wider holds OTA2's crossover above 15 MHz at ss,
+* 1.08 V and 85 C, where its pair's gm/ID falls at fixed current (15.3 MHz
+* at 0.9u).
+XMb2    ib2   ibias vss   vss   sg13_lv_nmos w=1.125u l=2u  ng=1
 
 * ------------------------------------------------------------------------------
 * VOCM divider

@@ -65,22 +65,42 @@ Fix: two inverters on each side between the StrongARM and the latch. The
 comparator bench gives no wrong decision at ff_hot, tt and ss_cold, and a
 1 mV decision within 1.6 ns at ss_cold.
 
-## 6. OTA1 crossover at slow and hot (open)
+## 6. OTA1 and OTA2 crossover at slow and hot
 
-The stability bench at the ss corner, 1.08 V and 85 C gives OTA1 a phase-2
-crossover of 20.3 MHz against the 25 MHz of the plan's budget, and OTA2
-15.2 MHz against 15 MHz, because the input pair's gm falls with temperature at
-a fixed bias current. The charge-transfer error there stays within its limit
-(integrator bench), so no row fails. A bias current that tracks the pair's gm
-is the planned fix.
+The stability testbench at the ss corner, 1.08 V and 85 C gave OTA1 a phase-2
+crossover of 19.3 MHz against the 25 MHz of the budget (bhiloop architecture,
+section 7), and OTA2 15.3 MHz against 15 MHz, measured in the running
+modulator (entry 10). The input pairs' gm/ID falls with temperature at a fixed
+bias current.
 
-## 7. OTA2 output common mode low (open)
+Raising OTA1's whole bias by half reached 26.6 MHz but cost 2.9 dB of DC gain
+(63.2 dB at tt, 85 C, 1.08 V, against 66 dB). The input pair and the load
+devices stay as drawn, so any extra current in the first stage lowers its
+gm/ID and its gain together.
 
-The output CMFB of OTA2 holds its outputs 14 to 30 mV below VOCM at tt and
-ff_hot in the stability bench, from the mismatch between its PMOS load mirror
-and the replica-set second-stage current. The start-up row allows 20 mV, so
-the margin is thin: the start-up bench gives 16.5 mV at ff_hot in the
-clean-clone sign-off run (8.3 mV at tt). This stays open.
+Fix: OTA1's first stage keeps its current. The Miller capacitors shrink from
+0.44 pF to 0.32 pF, which raises the crossover by the same ratio, and the
+second stage runs at 90 uA instead of 60 uA on 45 fingers instead of 30, so
+its output pole moves up with the crossover while its gm/ID and gain stay. The
+replica (XMpr5, XMr5) and the cascode bias (XMpcb, Rcb at 43 kohm) follow the
+new densities, and the output common-mode reference becomes vp1 (entry 7),
+because the loads no longer run at the density of XMpd. OTA2 takes a quarter
+more bias current from a wider mirror finger. Figures are in the table below.
+
+## 7. OTA2 output common mode low
+
+The output CMFB of OTA2 held its outputs 5 to 21 mV below VOCM. The loads XM6
+took their reference from XMpd at ib, while the driver XM5 took its current
+from the replica XMpr5 into XMr5. XMpr5 sits at avdd less vr1 and XMr5 at vr1,
+against avdd/2 for both output devices, so the two references disagreed by a
+few percent, more at high supply, and the CMFB can absorb that only as an
+output offset of the current error over gm6.
+
+Fix: the output CMFB now refers to vp2, the gate of four XM6 fingers in a
+diode that carries what one XM5 finger sinks at vr1. The loads and the driver
+share one replica, and only the replica's own drain voltages remain as an
+error. OTA1 got the same reference (vp1, with a cascoded NMOS copy) when its
+second stage stopped matching XMpd.
 
 ## 8. Repeated time points in ngspice output
 
@@ -92,11 +112,43 @@ did not strictly increase.
 Fix: the reader keeps repeated scale values and refuses only a scale that
 steps back, and its test now checks both.
 
-## 9. Planted CMFB fault voided by an operating point (open)
+## 9. Planted CMFB fault voided by an operating point
 
-With the two CMFB control nets of OTA1 swapped, every stability run printed a
-CMFB margin of 0 deg, as it should, but the run at ff_hot, -40 C and 1.32 V
-also lost its operating point, which voids the row, and sign-off counts a
-crash as no catch. The fault stays in as a listed miss in signoff/pending
-until the stability bench gets the same node-shunt repeats as the clocked
-benches.
+With the two CMFB control nets of OTA1 swapped, the stability run at ff_hot,
+-40 C and 1.32 V lost an operating point in the bisection after its
+transient. Gmin stepping failed, and source stepping and the transient
+operating point then started from the diverged solution and failed too. The
+testbench held every common-mode sense node at a fixed level, so each
+common-mode loop was open at DC and about 90 bisection steps solved stages
+that sat at high gain or at a rail. Under the fault one stage sat at a rail
+with its other loop forced the wrong way. A 1 Tohm shunt on OTA1's refresh
+nodes let that one operating point converge, which did not make the method
+sound, and the testbench of entry 10 lost operating points the same way
+without any fault (tt at 27 C, ss at 85 C, tt at -40 C).
+
+Fix: each sense node is now tied, at DC only, to its control reference plus
+30 times its stage's common-mode error, with offsets that put the reference
+and the target on the clocked run's levels. Every common-mode loop is closed
+at DC, as the refresh capacitors close it in the circuit, the bisection is
+gone, and a run needs 28 operating points instead of about 110. The option
+line keeps rshunt=1e10, 100 pS from every node to ground as in the clocked
+benches, and at -40 C the operating points still need source stepping after
+gmin stepping fails. Under the fault every stability run now finishes and
+prints a CMFB margin of 0 deg.
+
+## 10. Stability testbench loads and levels typed in
+
+The stability testbench built its own networks around OTA1 and OTA2 with
+typed copies of the capacitors and levels. OTA1's outputs carried 0.1 pF of
+wire where integrator1 has 0.3 pF, and the summing nodes were held at 0.30 V
+where the loop sits at 0.32 to 0.37 V at integrator 2. At ff_hot this overstated
+OTA1's phase margin by about 2.5 deg of its 4.1 deg.
+
+Fix: the testbench runs the modulator itself (the bhiloop cell with both
+integrators, comparator, DAC, clock generator, bias and ladder) for 12 clocks
+at zero input, then holds each phase and measures every loop at the levels
+that the clocked run reached. Loads and levels follow the cells, and a drawn
+int1core reaches the testbench through integrator1. The differential loops
+break at new 50 ohm gate resistors in front of each OTA's input pair, as the
+common-mode loops break at their control-line resistors, and both resistances
+are read from the injection itself at 1 kHz.
