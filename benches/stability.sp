@@ -2,9 +2,6 @@ bhiloop stability of the OTA and common-mode loops in the running modulator
 * ==============================================================================
 * stability.sp  OTA and common-mode loop margins in both clock phases
 * ==============================================================================
-* The loops are measured in the modulator itself, so the loads and levels
-* follow the cells. The modulator first runs clocked at zero input, then each
-* phase is held in turn at the levels the loop reached.
 
 .include $ROOT/cells/integrator1.spice
 .include $ROOT/cells/integrator2.spice

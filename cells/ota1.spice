@@ -32,11 +32,11 @@ XM3b    o1b   cm1g  vss   vss   sg13_lv_nmos w=3u    l=2u   ng=5
 * ------------------------------------------------------------------------------
 * Second stage, cascoded NMOS driver
 * ------------------------------------------------------------------------------
-* gm/ID 15 at 90 uA with 2 uA per finger, nmos tt L=0.25u and L=0.5u tables.
-* 90 uA raises the output pole for the smaller Miller capacitor, and 45 fingers
-* keep gm/ID and so the stage gain.
-XM5a    n5a   o1a   vss   vss   sg13_lv_nmos w=22.5u l=0.3u ng=45
-XM5b    n5b   o1b   vss   vss   sg13_lv_nmos w=22.5u l=0.3u ng=45
+* gm/ID 17 at 90 uA with 1.5 uA per finger, nmos tt L=0.25u and L=0.5u
+* tables. 90 uA raises the output pole for the smaller Miller capacitor, and
+* 60 fingers raise gm/ID so that the gain holds 66 dB at 85 C.
+XM5a    n5a   o1a   vss   vss   sg13_lv_nmos w=30u   l=0.3u ng=60
+XM5b    n5b   o1b   vss   vss   sg13_lv_nmos w=30u   l=0.3u ng=60
 * gm/ID 14 at 90 uA with 3 uA per finger, short L for low drain capacitance,
 * nmos tt L=0.18u and L=0.25u tables
 XM5ca   outp  vcn   n5a   vss   sg13_lv_nmos w=15u   l=0.2u ng=30
@@ -48,7 +48,7 @@ XM6b    outn  cm2g  avdd  avdd  sg13_lv_pmos w=36u   l=0.5u ng=60
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
-* 4.4 kohm puts the zero below the output pole, 1/gm5 is about 0.7 kohm
+* 4.4 kohm puts the zero below the output pole, 1/gm5 is about 0.65 kohm
 Xrza    o1a   za    vss   rppd     w=1u    l=17u   b=0
 Xrzb    o1b   zb    vss   rppd     w=1u    l=17u   b=0
 * 0.32 pF sets the loop crossover near 36 MHz at gm1 110 uS
@@ -58,16 +58,16 @@ Xccb    zb    outn  cap_cmim w=14.7u l=14.7u
 * ------------------------------------------------------------------------------
 * Replica bias
 * ------------------------------------------------------------------------------
-* a finger of XM3, a finger of XM5c and one and a half of XM5 at their
-* current densities, so vb1 and vr1 track them
+* a finger of XM3, a finger of XM5c and two of XM5 at their current
+* densities, so vb1 and vr1 track them
 XMr3    vb1   vb1   vss   vss   sg13_lv_nmos w=0.6u  l=2u   ng=1
 XMr5c   vr1   vcn   nr5   vss   sg13_lv_nmos w=0.5u  l=0.2u ng=1
-XMr5    nr5   vr1   vss   vss   sg13_lv_nmos w=0.75u l=0.3u ng=1
+XMr5    nr5   vr1   vss   vss   sg13_lv_nmos w=1u    l=0.3u ng=2
 * The output common-mode reference vp1 is the gate of two XM6 fingers that
 * carry what the cascoded replica sinks at vr1, so the loads take the
 * driver's current at VOCM without an output offset.
 XMr5mc  vp1   vcn   nr5m  vss   sg13_lv_nmos w=0.5u  l=0.2u ng=1
-XMr5m   nr5m  vr1   vss   vss   sg13_lv_nmos w=0.75u l=0.3u ng=1
+XMr5m   nr5m  vr1   vss   vss   sg13_lv_nmos w=1u    l=0.3u ng=2
 XMr6    vp1   vp1   avdd  avdd  sg13_lv_pmos w=1.2u  l=0.5u ng=2
 * cascode gate sits 0.13 V (3 uA x 43 kohm) above a finger of XM5c
 XMcb    vcn   vcn   ncb   vss   sg13_lv_nmos w=0.5u  l=0.2u ng=1
