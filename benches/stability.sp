@@ -418,7 +418,9 @@ repeat 2
 
     * The sign is judged where the loop gain peaks. A loop of the wrong sign
     * has its phase taken from -180 deg there and its margin capped at zero,
-    * so it can never read as good. A loop that never falls through unity
+    * so it can never read as good. The bounds are +45 and -135 deg, because a
+    * common-mode loop whose dominant pole lies below 1 kHz (OTA1's first
+    * stage at -40 C) already lags by more than 90 deg at the first point. A loop that never falls through unity
     * (one latched by positive feedback in the transient) also reads zero. The
     * margin is the worst over all crossings and the crossover is the last
     * falling one.
@@ -442,11 +444,11 @@ repeat 2
     let tp = tp + shift
     let ppk = ppk + shift
     let wrong = 0
-    if ppk > 90
+    if ppk > 45
       let tp = tp - 360
       let wrong = 1
     end
-    if ppk < -90
+    if ppk < -135
       let wrong = 1
     end
     let pm = 180
