@@ -48,8 +48,10 @@ Xmod avdd dvdd 0 vinp vinn vrefp vrefn ibias clk cal
 Cbs     bs      0  100f
 
 * The latch holds through phase 2 and is metastable at an operating point with
-* balanced inputs, which would leave the DAC switches half on.
-.nodeset v(xmod.v)=1 v(xmod.vb)=0 v(xmod.xcomp.outa)=0 v(xmod.xcomp.outb)=1
+* balanced inputs, which would leave the DAC switches half on. The comparator
+* outputs take no guess, because they precharge high in phase 2 and a guess
+* against that lost the operating point at ss_cold.
+.nodeset v(xmod.v)=1 v(xmod.vb)=0
 
 * ------------------------------------------------------------------------------
 * DC paths for floating nodes
