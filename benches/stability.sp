@@ -198,9 +198,7 @@ save v(xmod.xint1.s1p) v(xmod.xint1.s1n) v(xmod.xint2.s2p) v(xmod.xint2.s2n)
 foreach ind lf1 lf2 lf3 lf4 lfm lg1 lg2 lg3 lg4
   alter $ind = 1e-9
 end
-option reltol=1e-3
 tran 1n $&tstop 0 2n
-option reltol=1e-4
 set tranplot = $curplot
 setplot const
 let vddv = {$tranplot}.v(avdd)[0]

@@ -74,18 +74,23 @@ modulator (entry 10). The input pairs' gm/ID falls with temperature at a fixed
 bias current.
 
 Raising OTA1's whole bias by half reached 26.6 MHz but cost 2.9 dB of DC gain
-(63.2 dB at tt, 85 C, 1.08 V, against 66 dB). The input pair and the load
-devices stay as drawn, so any extra current in the first stage lowers its
-gm/ID and its gain together.
+(63.2 dB at tt, 85 C and 1.08 V, against 66 dB). The input pair and its loads
+keep their sizes, so any extra current in the first stage lowers its gm/ID
+and its gain together.
 
 Fix: OTA1's first stage keeps its current. The Miller capacitors shrink from
 0.44 pF to 0.32 pF, which raises the crossover by the same ratio, and the
-second stage runs at 90 uA instead of 60 uA on 45 fingers instead of 30, so
-its output pole moves up with the crossover while its gm/ID and gain stay. The
+second stage runs at 90 uA instead of 60 uA on 60 driver fingers instead of
+30, so its output pole moves up with the crossover and its gm/ID rises. The
 replica (XMpr5, XMr5) and the cascode bias (XMpcb, Rcb at 43 kohm) follow the
 new densities, and the output common-mode reference becomes vp1 (entry 7),
 because the loads no longer run at the density of XMpd. OTA2 takes a quarter
-more bias current from a wider mirror finger. Figures are in the table below.
+more bias current from a wider mirror finger. The worst figures over the four
+supply and temperature cases of each corner are given below.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+FIGURES
 
 ## 7. OTA2 output common mode low
 
@@ -115,34 +120,36 @@ steps back, and its test now checks both.
 ## 9. Planted CMFB fault voided by an operating point
 
 With the two CMFB control nets of OTA1 swapped, the stability run at ff_hot,
--40 C and 1.32 V lost an operating point in the bisection after its
+-40 C and 1.32 V lost an operating point in the bisection that followed its
 transient. Gmin stepping failed, and source stepping and the transient
 operating point then started from the diverged solution and failed too. The
 testbench held every common-mode sense node at a fixed level, so each
-common-mode loop was open at DC and about 90 bisection steps solved stages
-that sat at high gain or at a rail. Under the fault one stage sat at a rail
-with its other loop forced the wrong way. A 1 Tohm shunt on OTA1's refresh
-nodes let that one operating point converge, which did not make the method
-sound, and the testbench of entry 10 lost operating points the same way
-without any fault (tt at 27 C, ss at 85 C, tt at -40 C).
+common-mode loop was open at DC, and about 90 bisection steps solved stages at
+high gain or at a rail, the faulted one with its other loop driven the wrong
+way. A 1 Tohm shunt on OTA1's refresh nodes let that operating point
+converge, which did not make the method sound, and the testbench of entry 10
+with the same ties lost operating points without any fault, at tt and 27 C
+and at ss and 85 C.
 
 Fix: each sense node is now tied, at DC only, to its control reference plus
-30 times its stage's common-mode error, with offsets that put the reference
-and the target on the clocked run's levels. Every common-mode loop is closed
-at DC, as the refresh capacitors close it in the circuit, the bisection is
-gone, and a run needs 28 operating points instead of about 110. The option
-line keeps rshunt=1e10, 100 pS from every node to ground as in the clocked
-benches, and at -40 C the operating points still need source stepping after
-gmin stepping fails. Under the fault every stability run now finishes and
-prints a CMFB margin of 0 deg.
+its stage's common-mode error, which is what the refresh capacitors hold in
+steady state, with offsets that put reference and target on the clocked
+run's levels. Every common-mode loop is closed at DC as it is in the circuit,
+the bisection is gone, and a run takes 27 operating points instead of about
+110. A gain of 30 in these ties sent every operating point to the slow
+transient fallback. The comparator outputs had an operating-point guess that
+put them low, against their phase-2 precharge, and the run at ss_cold, -40 C
+and 1.32 V lost its first operating point until the guess went. The option
+line keeps rshunt=1e10, as the clocked benches do. Under the fault every
+stability run now finishes and prints a CMFB margin of 0 deg.
 
 ## 10. Stability testbench loads and levels typed in
 
 The stability testbench built its own networks around OTA1 and OTA2 with
 typed copies of the capacitors and levels. OTA1's outputs carried 0.1 pF of
 wire where integrator1 has 0.3 pF, and the summing nodes were held at 0.30 V
-where the loop sits at 0.32 to 0.37 V at integrator 2. At ff_hot this overstated
-OTA1's phase margin by about 2.5 deg of its 4.1 deg.
+where the loop sits at 0.32 to 0.37 V at integrator 2. At ff_hot this
+overstated OTA1's phase margin by about 2.5 deg of its 4.1 deg.
 
 Fix: the testbench runs the modulator itself (the bhiloop cell with both
 integrators, comparator, DAC, clock generator, bias and ladder) for 12 clocks
@@ -152,3 +159,12 @@ int1core reaches the testbench through integrator1. The differential loops
 break at new 50 ohm gate resistors in front of each OTA's input pair, as the
 common-mode loops break at their control-line resistors, and both resistances
 are read from the injection itself at 1 kHz.
+
+## 11. Common-mode margin read as a loop of the wrong sign
+
+With 60 driver fingers, OTA1's first-stage common-mode loop in phase 1 read
+0 deg at tt, -40 C and 1.08 V. Its loop gain peaks at 52 dB at the first
+point, 1 kHz, where its dominant pole has already turned the phase past
+-90 deg, and the testbench took any peak phase beyond 90 deg either way for
+a loop of the wrong sign. The bounds are now +45 and -135 deg. A loop of the
+wrong sign starts near +180 deg and still reads 0 deg.
