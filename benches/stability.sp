@@ -47,11 +47,6 @@ Xmod avdd dvdd 0 vinp vinn vrefp vrefn ibias clk cal
 + trim5 trim4 trim3 trim2 trim1 trim0 bs bhiloop
 Cbs     bs      0  100f
 
-* The latch holds through phase 2 and is metastable at an operating point with
-* balanced inputs, which would leave the DAC switches half on. The comparator
-* outputs take no guess, because they precharge high in phase 2 and a guess
-* against that lost the operating point at ss_cold.
-.nodeset v(xmod.v)=1 v(xmod.vb)=0
 
 * ------------------------------------------------------------------------------
 * DC paths for floating nodes
@@ -82,6 +77,7 @@ Sg3     fg3x  fg3  pin  0 benchsw
 Sg4     fg4x  fg4  pin  0 benchsw
 Vpin    pin   0  dc 1 pwl(0 1 1n 1 2n 0)
 Vpinm   pinm  0  dc 1 pwl(0 1 1n 1 2n 0)
+Vpinc   pinc  0  dc 0 pwl(0 0 1n 0)
 .model benchsw sw vt=0.5 vh=0 ron=1 roff=1e15
 
 Vf1     fs1   0  dc 0.3
@@ -89,6 +85,21 @@ Vf2     fs2   0  dc 0.3
 Vf3     fs3   0  dc 0.3
 Vf4     fs4   0  dc 0.3
 Vfm     fsm   0  dc 0.3
+
+* The comparator latch is tied high (v) and low (vb), and in phase 1 its
+* StrongARM outputs to the matching state. With balanced inputs both are
+* metastable at an operating point, which leaves the DAC switches half on or
+* loses the operating point (ss_cold, -40 C, 1.08 V). A guess by .nodeset is
+* not enough, because gmin stepping forgets it, and a guess on the StrongARM
+* outputs fights their phase-2 precharge.
+Lcv     xmod.v                      fcvx  1e12
+Lcvb    xmod.vb                     fcvbx 1e12
+Lca     xmod.xcomp.outa             fcax  1e12
+Lcb     xmod.xcomp.outb             fcbx  1e12
+Scv     fcvx  dvdd pin  0 benchsw
+Scvb    fcvbx 0    pin  0 benchsw
+Sca     fcax  0    pinc 0 benchsw
+Scb     fcbx  dvdd pinc 0 benchsw
 
 * Each sense node is tied to its control reference plus its stage's
 * common-mode error, which is what the refresh capacitors hold in steady
@@ -195,14 +206,14 @@ save v(xmod.xint1.s1p) v(xmod.xint1.s1n) v(xmod.xint2.s2p) v(xmod.xint2.s2n)
 + v({$o1}.o1a) v({$o1}.o1b) v({$o2}.o1a) v({$o2}.o1b)
 + v({$o1}.cm1s) v({$o1}.cm2s) v({$o2}.cm1s) v({$o2}.cm2s)
 + v({$o1}.vb1) v({$o1}.vr1) v({$o1}.vp1) v({$o2}.vb1) v({$o2}.vr1) v({$o2}.vp2) v(avdd)
-foreach ind lf1 lf2 lf3 lf4 lfm lg1 lg2 lg3 lg4
+foreach ind lf1 lf2 lf3 lf4 lfm lg1 lg2 lg3 lg4 lcv lcvb lca lcb
   alter $ind = 1e-9
 end
 tran 1n $&tstop 0 2n
 set tranplot = $curplot
 setplot const
 let vddv = {$tranplot}.v(avdd)[0]
-foreach ind lf1 lf2 lf3 lf4 lfm lg1 lg2 lg3 lg4
+foreach ind lf1 lf2 lf3 lf4 lfm lg1 lg2 lg3 lg4 lcv lcvb lca lcb
   alter $ind = 1e12
 end
 save all
@@ -266,9 +277,11 @@ repeat 2
     let tmp = vddv
     alter vclk dc = $&tmp
     alter vpinm dc = 0
+    alter vpinc dc = 1
   else
     alter vclk dc = 0
     alter vpinm dc = 1
+    alter vpinc dc = 0
   end
 
   let stran[0] = (lv[0] + lv[2])/2

@@ -139,9 +139,11 @@ the bisection is gone, and a run takes 27 operating points instead of about
 110. A gain of 30 in these ties sent every operating point to the slow
 transient fallback. The comparator outputs had an operating-point guess that
 put them low, against their phase-2 precharge, and the run at ss_cold, -40 C
-and 1.32 V lost its first operating point until the guess went. The option
-line keeps rshunt=1e10, as the clocked benches do. Under the fault every
-stability run now finishes and prints a CMFB margin of 0 deg.
+and 1.32 V lost its first operating point until the guess went. That
+operating point was also lost with a relative tolerance of 1e-3 for the
+clocked run, so the whole deck keeps 1e-4. The option line keeps
+rshunt=1e10, as the clocked benches do. Under the fault every stability run
+now finishes and prints a CMFB margin of 0 deg.
 
 ## 10. Stability testbench loads and levels typed in
 
