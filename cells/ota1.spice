@@ -2,7 +2,7 @@
 * ota1.spice  First integrator OTA, two-stage Miller
 * ==============================================================================
 
-.subckt ota1 inp inn outp outn vocm ib p1 p1b p2 p2b avdd vss
+.subckt ota1 vinp vinn outp outn vocm ib p1 p1b p2 p2b avdd vss
 
 * ------------------------------------------------------------------------------
 * PMOS bias, 1 uA per 0.6u finger
@@ -11,12 +11,17 @@
 XMpd    ib    ib    avdd  avdd  sg13_lv_pmos w=3u    l=0.5u ng=5
 XMtail  tail  ib    avdd  avdd  sg13_lv_pmos w=6u    l=0.5u ng=10
 XMpr3   vb1   ib    avdd  avdd  sg13_lv_pmos w=0.6u  l=0.5u ng=1
-XMpr5   vr1   ib    avdd  avdd  sg13_lv_pmos w=1.2u  l=0.5u ng=2
-XMpcb   vcn   ib    avdd  avdd  sg13_lv_pmos w=1.2u  l=0.5u ng=2
+XMpr5   vr1   ib    avdd  avdd  sg13_lv_pmos w=1.8u  l=0.5u ng=3
+XMpcb   vcn   ib    avdd  avdd  sg13_lv_pmos w=1.8u  l=0.5u ng=3
 
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
+* The gate resistors are where the stability testbench breaks the
+* differential loop. 50 ohm puts their pole near 50 GHz and adds 0.3% to
+* the input noise power.
+Xrgp    vinp  inp   vss   rppd     w=4u    l=0.5u  b=0
+Xrgn    vinn  inn   vss   rppd     w=4u    l=0.5u  b=0
 * gm/ID 22 at 5 uA, pmos tt L=0.5u table, L kept long for 1/f noise
 XM1a    o1a   inp   tail  avdd  sg13_lv_pmos w=20u   l=0.5u ng=4
 XM1b    o1b   inn   tail  avdd  sg13_lv_pmos w=20u   l=0.5u ng=4
@@ -27,10 +32,13 @@ XM3b    o1b   cm1g  vss   vss   sg13_lv_nmos w=3u    l=2u   ng=5
 * ------------------------------------------------------------------------------
 * Second stage, cascoded NMOS driver
 * ------------------------------------------------------------------------------
-* gm/ID 15 at 60 uA with 2 uA per finger, nmos tt L=0.3u table
-XM5a    n5a   o1a   vss   vss   sg13_lv_nmos w=15u   l=0.3u ng=30
-XM5b    n5b   o1b   vss   vss   sg13_lv_nmos w=15u   l=0.3u ng=30
-* gm/ID 16 at 60 uA, short L for low drain capacitance, nmos tt L=0.2u table
+* gm/ID 17 at 90 uA with 1.5 uA per finger, nmos tt L=0.25u and L=0.5u
+* tables. 90 uA raises the output pole for the smaller Miller capacitor, and
+* 60 fingers raise gm/ID so that the gain holds 66 dB at 85 C.
+XM5a    n5a   o1a   vss   vss   sg13_lv_nmos w=30u   l=0.3u ng=60
+XM5b    n5b   o1b   vss   vss   sg13_lv_nmos w=30u   l=0.3u ng=60
+* gm/ID 14 at 90 uA with 3 uA per finger, short L for low drain capacitance,
+* nmos tt L=0.18u and L=0.25u tables
 XM5ca   outp  vcn   n5a   vss   sg13_lv_nmos w=15u   l=0.2u ng=30
 XM5cb   outn  vcn   n5b   vss   sg13_lv_nmos w=15u   l=0.2u ng=30
 * same finger density as XMpd, so cm2g near ib gives 60 uA
@@ -40,23 +48,30 @@ XM6b    outn  cm2g  avdd  avdd  sg13_lv_pmos w=36u   l=0.5u ng=60
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
-* 4.4 kohm puts the zero below the output pole, 1/gm5 is about 1.1 kohm
+* 4.4 kohm puts the zero below the output pole, 1/gm5 is about 0.65 kohm
 Xrza    o1a   za    vss   rppd     w=1u    l=17u   b=0
 Xrzb    o1b   zb    vss   rppd     w=1u    l=17u   b=0
-* 0.44 pF sets the loop crossover near 28 MHz at gm1 110 uS
-Xcca    za    outp  cap_cmim w=17.1u l=17.1u
-Xccb    zb    outn  cap_cmim w=17.1u l=17.1u
+* 0.32 pF sets the loop crossover near 36 MHz at gm1 110 uS
+Xcca    za    outp  cap_cmim w=14.7u l=14.7u
+Xccb    zb    outn  cap_cmim w=14.7u l=14.7u
 
 * ------------------------------------------------------------------------------
 * Replica bias
 * ------------------------------------------------------------------------------
-* single fingers of XM3 and of XM5 with XM5c, so vb1 and vr1 track them
+* a finger of XM3, a finger of XM5c and two of XM5 at their current
+* densities, so vb1 and vr1 track them
 XMr3    vb1   vb1   vss   vss   sg13_lv_nmos w=0.6u  l=2u   ng=1
 XMr5c   vr1   vcn   nr5   vss   sg13_lv_nmos w=0.5u  l=0.2u ng=1
-XMr5    nr5   vr1   vss   vss   sg13_lv_nmos w=0.5u  l=0.3u ng=1
-* cascode gate sits 0.13 V (2 uA x 65 kohm) above a finger of XM5c
+XMr5    nr5   vr1   vss   vss   sg13_lv_nmos w=1u    l=0.3u ng=2
+* The output common-mode reference vp1 is the gate of two XM6 fingers that
+* carry what the cascoded replica sinks at vr1, so the loads take the
+* driver's current at VOCM without an output offset.
+XMr5mc  vp1   vcn   nr5m  vss   sg13_lv_nmos w=0.5u  l=0.2u ng=1
+XMr5m   nr5m  vr1   vss   vss   sg13_lv_nmos w=1u    l=0.3u ng=2
+XMr6    vp1   vp1   avdd  avdd  sg13_lv_pmos w=1.2u  l=0.5u ng=2
+* cascode gate sits 0.13 V (3 uA x 43 kohm) above a finger of XM5c
 XMcb    vcn   vcn   ncb   vss   sg13_lv_nmos w=0.5u  l=0.2u ng=1
-Xrcb    ncb   vss   vss   rppd     w=0.5u  l=125u  b=0
+Xrcb    ncb   vss   vss   rppd     w=0.5u  l=83.5u b=0
 
 * ------------------------------------------------------------------------------
 * First-stage common-mode feedback
@@ -117,9 +132,9 @@ XS2en   vocm  p2    r2a   vss   sg13_lv_nmos w=0.15u l=0.5u  ng=1
 XS2ep   vocm  p2b   r2a   avdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
 XS2fn   vocm  p2    r2b   vss   sg13_lv_nmos w=0.15u l=0.5u  ng=1
 XS2fp   vocm  p2b   r2b   avdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XS2gn   ib    p2    q2a   vss   sg13_lv_nmos w=0.15u l=0.5u  ng=1
-XS2gp   ib    p2b   q2a   avdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XS2hn   ib    p2    q2b   vss   sg13_lv_nmos w=0.15u l=0.5u  ng=1
-XS2hp   ib    p2b   q2b   avdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XS2gn   vp1   p2    q2a   vss   sg13_lv_nmos w=0.15u l=0.5u  ng=1
+XS2gp   vp1   p2b   q2a   avdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XS2hn   vp1   p2    q2b   vss   sg13_lv_nmos w=0.15u l=0.5u  ng=1
+XS2hp   vp1   p2b   q2b   avdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
 
 .ends ota1
