@@ -33,7 +33,9 @@ STUB = 0.26          # M2 and M4 pin stubs
 TRACK = 0.3          # M3 tracks and M4 spines
 TRACK_PITCH = 0.6
 SPINE_PITCH = 0.6
+QUIET_CLEARANCE = 2.0
 DEVICE_GAP = 1.0
+WELL_GAP = 2.6        # PMOS to resistor, 1 um outside the well
 CHANNEL_MARGIN = 0.9
 
 # ------------------------------------------------------------------------------
@@ -184,12 +186,12 @@ def mos(cell, element, width=None, fingers=None):
     return max(strips[-1].right + 0.07, gates[-1].right), pins
 
 
-def resistor(cell, element, up):
+def resistor(cell, element, up, inward=False):
     body = pcell("rppd", {"w": element["w"], "l": element["l"], "b": int(element.get("b", 0))})
     bounds = body.dbbox().transformed(db.DTrans(1, False, 0, 0))
     place = db.DTrans(1, False, -bounds.left, -bounds.bottom)
     cell.insert(db.DCellInstArray(body.cell_index(), place))
-    ends = sorted((b.transformed(place) for b in shapes_of(body, "m1")), key=lambda b: b.left)
+    ends = sorted((b.transformed(place) for b in shapes_of(body, "m1")), key=lambda b: b.left, reverse=inward)
     pins = []
     for end, net in zip(ends, element["nets"][:2]):
         via(cell, "v1", end.center().x, end.center().y)
@@ -256,58 +258,72 @@ def units(pair):
     a, b = (ELEMENTS[name] for name in pair)
     count = int(a.get("ng", 1))
     width = round(size(a["w"]) / count, 2)
-    return [(name, width, 1) for name in interleave(*pair, count)]
+    return [(name, width, 1, False) for name in interleave(*pair, count)]
 
 
-def row_items(names):
+def row_items(names, middle):
+    """Devices of a row in order, with the middle ones at the centre, their
+    first nets on the ends that face each other."""
     items = []
     for name in names:
         if isinstance(name, tuple):
             items += units(name)
         else:
-            items.append((name, None, None))
-    return items
+            items.append((name, None, None, False))
+    half = len(items) // 2
+    return items[:half] + [(name, None, None, True) for name in middle] + items[half:]
 
 
 class Row:
-    def __init__(self, kind, names, up=True):
-        self.kind, self.names, self.up = kind, names, up
+    def __init__(self, kind, names, up=True, middle=()):
+        self.kind, self.names, self.up, self.middle = kind, names, up, middle
         self.cell = layout.create_cell("row%d" % len(ROWS))
         self.pins = []
         ROWS.append(self)
 
     def draw(self):
         devices = []
-        for number, (name, width, fingers) in enumerate(row_items(self.names)):
+        for number, (name, width, fingers, inward) in enumerate(row_items(self.names, self.middle)):
             element = ELEMENTS[name]
             cell = layout.create_cell("%s_%d_%s" % (self.cell.name, number, name))
-            if self.kind in ("nmos", "pmos"):
+            if "mos" in element["model"]:
                 used, pins = mos(cell, element, width, fingers)
-            elif self.kind == "res":
-                used, pins = resistor(cell, element, self.up)
+            elif element["model"] == "rppd":
+                used, pins = resistor(cell, element, self.up, inward)
             else:
                 used, pins = capacitor(cell, element)
-            devices.append((cell, grid(used), pins))
-        length = sum(used for _, used, _ in devices) + DEVICE_GAP * (len(devices) - 1)
+            welled = element["model"] == "sg13_lv_pmos"
+            devices.append((cell, grid(used), pins, welled))
+        gaps = [DEVICE_GAP if left[3] == right[3] else WELL_GAP for left, right in zip(devices, devices[1:])]
+        length = sum(used for _, used, _, _ in devices) + sum(gaps)
 
         # devices right of the centre are mirrored, so twin nets meet twin pins
         x = 0.0
-        for cell, used, pins in devices:
+        runs = []
+        for (cell, used, pins, welled), gap in zip(devices, gaps + [0.0]):
             mirrored = x + used / 2 > length / 2 + 0.01
             place = db.DTrans(db.DTrans.M90, x + used, 0) if mirrored else db.DTrans(x, 0)
             self.cell.insert(db.DCellInstArray(cell.cell_index(), place))
             for pin in pins:
                 pin.x = x + used - pin.x if mirrored else x + pin.x
             self.pins += pins
-            x += used + DEVICE_GAP
+            if welled and runs and runs[-1][2]:
+                runs[-1][1] = x + used
+            else:
+                runs.append([x, x + used, welled])
+            x += used + gap
         self.shift = grid(-length / 2)
+
+        # ties under the row, and in a PMOS row one well for each run of PMOS
         body = self.cell.dbbox()
         if self.kind in ("nmos", "pmos"):
             well = self.kind == "pmos"
             y = body.bottom - 0.6
-            self.pins += tap_strip(self.cell, -1.2, length + 1.2, y, well)
-            if well:
-                box(self.cell, "nwell", -1.6, y - 0.6, length + 1.6, body.top + 0.5)
+            spans = [(start, end) for start, end, welled in runs if welled] if well else [(0.0, length)]
+            for start, end in spans:
+                self.pins += tap_strip(self.cell, start - 1.2, end + 1.2, y, well)
+                if well:
+                    box(self.cell, "nwell", start - 1.6, y - 0.6, end + 1.6, body.top + 0.5)
         body = self.cell.dbbox()
         self.bottom, self.top = body.bottom, body.top
         for pin in self.pins:
@@ -324,12 +340,14 @@ Row("nmos", ["S1an", "S1cn", "S1en", "S1gn", "S2an", "S2cn", "S2en", "S2gn",
              "S2hn", "S2fn", "S2dn", "S2bn", "S1hn", "S1fn", "S1dn", "S1bn"])
 Row("pmos", ["S1ap", "S1cp", "S1ep", "S1gp", "S2ap", "S2cp", "S2ep", "S2gp",
              "S2hp", "S2fp", "S2dp", "S2bp", "S1hp", "S1fp", "S1dp", "S1bp"])
-Row("res", ["rza", "rcm1", "rcm2", "rzb"], up=False)
-Row("res", ["rcb"], up=False)
-Row("nmos", ["M5ca", "Mr3", "Mr5c", "Mr5", "Mcb", "M5cb"])
+Row("res", ["rza", "rcm1", "rcb", "rcm2", "rzb"], up=False)
+Row("nmos", ["M5ca", "Mr3", "Mr5c", "Mr5", "Mr5m", "Mr5mc", "Mcb", "M5cb"])
 Row("nmos", ["M5a", ("M3a", "M3b"), "M5b"])
-Row("pmos", ["M6a", "Mpd", "Mtail", "Mpr3", "Mpr5", "Mpcb", "M6b"])
-Row("pmos", ["Minnp", ("M1a", "M1b"), "Minpp"])
+Row("pmos", ["M6a", "Mpd", "Mtail", "Mpr3", "Mr6", "Mpr5", "Mpcb", "M6b"])
+
+# The gate resistors split the input pair at the centre, with their summing-node
+# ends inward under the summing-node spines and their gate ends toward the pair.
+Row("pmos", ["Minnp", ("M1a", "M1b"), "Minpp"], middle=["rgp", "rgn"])
 Row("nmos", ["Minn", "Mcaln", "Mrvn", "Mrsn", "Mrsp", "Mrvp", "Mcalp", "Minp"])
 
 for row in ROWS:
@@ -487,9 +505,9 @@ for number in range(len(ROWS) + 1):
 STRAPS = ["x1n", "x1p", "r1n", "r1p", "vss", "s1n", "s1p", "vss", "l1n", "l1p"]
 STRAP_PITCH, STRAP_WIDTH = 1.2, 0.4
 
-# Over the input pair the summing nodes sit between the output pair, and p1sb
-# takes the last lane, where no summing-node stub crosses it.
-INPUT_LANES = [("l1n", "l1p"), "ota.o1a", "s1n", "s1p", "ota.o1b", "p1sb"]
+# Over the input pair the gates and the summing nodes sit between the output
+# pair, and p1sb takes the last lane, where no summing-node stub crosses it.
+INPUT_LANES = [("l1n", "l1p"), "ota.o1a", "ota.inp", ("s1n", "s1p"), "ota.inn", "ota.o1b", "p1sb"]
 ORDERS = {2 * (len(ROWS) - 1): INPUT_LANES, 2 * len(ROWS) + 1: STRAPS}
 SUPPLIES = ("vss", "avdd")
 
@@ -507,8 +525,8 @@ def partner(net):
     return other if other in reach else None
 
 
-def free(x, low, high):
-    return all(abs(x - other) >= gap or b < low or a > high for other, a, b, gap in taken)
+def free(x, low, high, net):
+    return all(abs(x - other) >= gap or b < low or a > high or net in owners for other, a, b, gap, owners in taken)
 
 
 reach = defaultdict(set)
@@ -518,11 +536,19 @@ for half, pins in enumerate(halves):
         reach[pin.net].add(half)
         if pin.kind == "m2":
             centre[pin.net].append(pin.x)
-taken = [(pin.x, len(halves) - 1, len(halves) - 1, 1.2) for pin in array_pins]
+taken = [(pin.x, len(halves) - 1, len(halves) - 1, 1.2, ()) for pin in array_pins]
+
+# Spines other than vss and the pair's own keep clear of the summing-node and
+# gate stubs, so no l1 or input spine crosses the gate lanes.
+PAIR = [ELEMENTS[name]["nets"] for name in ("M1a", "M1b")]
+QUIET = SUMMING + [nets[1] for nets in PAIR]
+taken += [(pin.x, half, half, QUIET_CLEARANCE, QUIET + [nets[0] for nets in PAIR] + ["vss"])
+          for half, pins in enumerate(halves) for pin in pins if pin.net in QUIET]
 spines = {}
 
 # vss runs up past the summing-node spines, so it gets a mirrored pair of
-# spines that shield both sides alike
+# spines that shield both sides alike. The summing nodes start their search
+# next to the centre line, so they end up inside the vss pair.
 PAIRED = ("vss",)
 shadow = {}
 for net in sorted(reach, key=lambda n: (-(max(reach[n]) - min(reach[n])), n)):
@@ -533,21 +559,23 @@ for net in sorted(reach, key=lambda n: (-(max(reach[n]) - min(reach[n])), n)):
     if twin:
         low, high = min(low, *reach[twin]), max(high, *reach[twin])
     middle = grid(sum(centre[net]) / len(centre[net]))
+    if net in SUMMING:
+        middle = SPINE_PITCH if middle > 0 else -SPINE_PITCH
     mirrored = twin or net in PAIRED
     for step in range(2000):
         x = middle + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
-        if free(x, low, high) and (not mirrored or abs(x) >= SPINE_PITCH and free(-x, low, high)):
+        if free(x, low, high, net) and (not mirrored or abs(x) >= SPINE_PITCH and free(-x, low, high, twin or net)):
             break
     else:
         sys.exit("int1core.py: no free place for the spine of %s" % net)
     spines[net] = x
-    taken.append((x, low, high, SPINE_PITCH))
+    taken.append((x, low, high, SPINE_PITCH, ()))
     if twin:
         spines[twin] = -x
     elif mirrored:
         shadow[net] = -x
     if mirrored:
-        taken.append((-x, low, high, SPINE_PITCH))
+        taken.append((-x, low, high, SPINE_PITCH, ()))
 
 
 def spine_places(net):
