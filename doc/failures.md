@@ -201,3 +201,57 @@ merged netlist instead of extracting the new GDS.
 
 Fix: make extracted now extracts through signoff/int1core.toml, which has no
 extracted key, so Magic runs on the current GDS before the fingers are joined.
+
+## 13. No lane for the pair gates after the OTA1 resize
+
+OTA1 gained a 50 ohm rppd in series with each gate of the input pair, so the
+gates became nets of their own (inp and inn inside OTA1), and make gds stopped
+because the input pair's lane order had no place for them. A first redraw put
+the resistors beside the pair. There the summing nodes needed lanes of their
+own across half of the pair, and the l1 and input spines ran next to the
+summing-node stubs. Over the spine placements that were tried, the extraction
+gave 0.14 to 0.69 fF from each l1 onto its summing node, and up to 0.31 fF on
+the p side against 0.14 fF on the n side. The sides differed because the lanes
+next to each summing-node lane reached over one half of the pair only.
+
+Fix: the resistors sit between the two halves of the input pair, with their
+summing-node ends inward under the summing-node spines. Each run of PMOS in the
+row has its own well and tie, so the resistors lie on the substrate, and the
+pair keeps its mirrored common-centroid order. The gate lanes lie between o1a
+and o1b with the short summing-node lane between them, the summing-node spines
+start their search at the centre line, and every spine other than vss and the
+pair's own keeps 2 um from the summing-node and gate stubs. Rcb shares the
+resistor row, which frees the height of its former row, and the 60-finger XM5a
+and XM5b fit in one row 139 um wide.
+
+The core passes DRC and LVS at 60,383 um2 against 62,000 um2. The extraction
+(make extracted) gives the couplings below, in fF. The gate column holds the
+coupling onto the gate behind each summing node's resistor (inn for s1p, inp
+for s1n), and the first column repeats the figures of entry 11.
+
+| Pair                  | Entry 11      | Summing node  | Gate         |
+|-----------------------|---------------|---------------|--------------|
+| l1p-s1p, l1n-s1n      | 0.093, 0.088  | 0.002, 0.002  | 0.052, 0.052 |
+| l1n-s1p, l1p-s1n      | 0.019, 0.017  | 0.013, 0.011  | 0, 0         |
+| vinp-s1p, vinn-s1n    | 0.003, 0.002  | 0, 0          | 0.003, 0.004 |
+| x1p-s1p, x1n-s1n      | 20.9, 20.9    | 20.8, 20.8    | 0, 0         |
+| x1n-s1p, x1p-s1n      | 1.43, 1.39    | 1.43, 1.39    | 0, 0         |
+| r1p-s1p, r1n-s1n      | 26.9, 27.0    | 25.9, 25.9    | 0, 0         |
+| p1sb-s1p, p1sb-s1n    | 0.115, 0.117  | 0.033, 0.033  | 0.092, 0.062 |
+| p2e-s1p, p2e-s1n      | 0.135, 0.135  | 0.126, 0.126  | 0, 0         |
+| p1s-s1p, p1s-s1n      | 0.028, 0.027  | 0.027, 0.027  | 0, 0         |
+| s1n-s1p               | 34.0          | 32.8          | 1.06         |
+| vss-s1p, vss-s1n      | 172.7, 171.6  | 173.7, 172.8  | 1.56, 1.38   |
+
+The gate lanes lie at different distances from the p1sb lane, which gives the
+uneven p1sb figures. With p1sb in the lane next to the pair instead, both
+gates took about 0.24 fF. The integrator bench at tt (signoff sim
+signoff/bhiloop.toml integrator --corner tt) on this extraction gives the
+following errors, in percent.
+
+| Run           | cte    | mid large | mid small | high large | high small | low large | low small |
+|---------------|--------|-----------|-----------|------------|------------|-----------|-----------|
+| -40 C, 1.08 V | 0.0339 | 0.0268    | 0.0287    | 0.0256     | 0.0339     | 0.0202    | 0.0216    |
+| -40 C, 1.32 V | 0.0181 | 0.0181    | 0.0161    | 0.0117     | 0.0164     | 0.0101    | 0.0118    |
+| 85 C, 1.08 V  | 0.0665 | 0.0478    | 0.0477    | 0.0569     | 0.0665     | 0.0506    | 0.0498    |
+| 85 C, 1.32 V  | 0.0392 | 0.0355    | 0.0386    | 0.0288     | 0.0392     | 0.0288    | 0.0332    |
