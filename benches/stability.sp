@@ -62,8 +62,8 @@ Lf2     xmod.xint1.s1n              fs2x  1e12
 Lf3     xmod.xint2.s2p              fs3x  1e12
 Lf4     xmod.xint2.s2n              fs4x  1e12
 Lfm     xmod.xint2.m2p              fsmx  1e12
-Lg1     xmod.xint1.xcore.xota.cm1s  fg1x  1e12
-Lg2     xmod.xint1.xcore.xota.cm2s  fg2x  1e12
+Lg1     xmod.xint1.xcore.xota_cm1s  fg1x  1e12
+Lg2     xmod.xint1.xcore.xota_cm2s  fg2x  1e12
 Lg3     xmod.xint2.xota.cm1s        fg3x  1e12
 Lg4     xmod.xint2.xota.cm2s        fg4x  1e12
 Sf1     fs1x  fs1  pin  0 benchsw
@@ -108,9 +108,9 @@ Scb     fcbx  dvdd pinc 0 benchsw
 * stage off its target by a few mV then sits at a rail, where operating points
 * are lost. A gain above one in these ties also lost them. The offset sources
 * move each reference and target onto the clocked run's levels.
-Bg1     fg1   0  v = v(xmod.xint1.xcore.xota.vb1) + v(oc1) + ((v(xmod.xint1.xcore.xota.o1a)
-+ + v(xmod.xint1.xcore.xota.o1b))/2 - v(xmod.xint1.xcore.xota.vr1) - v(ot1))
-Bg2     fg2   0  v = v(xmod.xint1.xcore.xota.vp1) + v(oc2) + ((v(xmod.x1p) + v(xmod.x1n))/2
+Bg1     fg1   0  v = v(xmod.xint1.xcore.xota_vb1) + v(oc1) + ((v(xmod.xint1.xcore.xota_o1a)
++ + v(xmod.xint1.xcore.xota_o1b))/2 - v(xmod.xint1.xcore.xota_vr1) - v(ot1))
+Bg2     fg2   0  v = v(xmod.xint1.xcore.xota_vp1) + v(oc2) + ((v(xmod.x1p) + v(xmod.x1n))/2
 + - v(xmod.vocm) - v(ot2))
 Bg3     fg3   0  v = v(xmod.xint2.xota.vb1) + v(oc3) + ((v(xmod.xint2.xota.o1a)
 + + v(xmod.xint2.xota.o1b))/2 - v(xmod.xint2.xota.vr1) - v(ot3))
@@ -132,8 +132,8 @@ Vot4    ot4   0  dc 0
 * common-mode loops at the series resistor of each control line. A current
 * I across a resistor R equals a source I*R in series with it, and R is read
 * from the same injection at 1 kHz, where the gate side draws no current.
-Ib1p    xmod.xint1.s1n              xmod.xint1.xcore.xota.inp   dc 0 ac 0
-Ib1n    xmod.xint1.s1p              xmod.xint1.xcore.xota.inn   dc 0 ac 0
+Ib1p    xmod.xint1.s1n              xmod.xint1.xcore.xota_inp   dc 0 ac 0
+Ib1n    xmod.xint1.s1p              xmod.xint1.xcore.xota_inn   dc 0 ac 0
 Ib2p    xmod.xint2.s2n              xmod.xint2.xota.inp         dc 0 ac 0
 Ib2n    xmod.xint2.s2p              xmod.xint2.xota.inn         dc 0 ac 0
 Ii1p    0  xmod.xint1.s1n  dc 0 ac 0
@@ -141,12 +141,12 @@ Ii1n    0  xmod.xint1.s1p  dc 0 ac 0
 Ii2p    0  xmod.xint2.s2n  dc 0 ac 0
 Ii2n    0  xmod.xint2.s2p  dc 0 ac 0
 
-Icv1    xmod.xint1.xcore.xota.cm1s  xmod.xint1.xcore.xota.cm1g  dc 0 ac 0
-Icv2    xmod.xint1.xcore.xota.cm2s  xmod.xint1.xcore.xota.cm2g  dc 0 ac 0
+Icv1    xmod.xint1.xcore.xota_cm1s  xmod.xint1.xcore.xota_cm1g  dc 0 ac 0
+Icv2    xmod.xint1.xcore.xota_cm2s  xmod.xint1.xcore.xota_cm2g  dc 0 ac 0
 Icv3    xmod.xint2.xota.cm1s        xmod.xint2.xota.cm1g        dc 0 ac 0
 Icv4    xmod.xint2.xota.cm2s        xmod.xint2.xota.cm2g        dc 0 ac 0
-Ici1    0  xmod.xint1.xcore.xota.cm1s  dc 0 ac 0
-Ici2    0  xmod.xint1.xcore.xota.cm2s  dc 0 ac 0
+Ici1    0  xmod.xint1.xcore.xota_cm1s  dc 0 ac 0
+Ici2    0  xmod.xint1.xcore.xota_cm2s  dc 0 ac 0
 Ici3    0  xmod.xint2.xota.cm1s        dc 0 ac 0
 Ici4    0  xmod.xint2.xota.cm2s        dc 0 ac 0
 
@@ -159,19 +159,21 @@ set num_threads = 1
 * ------------------------------------------------------------------------------
 * Node and source lists
 * ------------------------------------------------------------------------------
+* OTA1 sits in the drawn core, which every bench simulates from its flat
+* extraction, where the net xota.cm1s is named xota_cm1s. OTA2 is hierarchical.
 set o1 = xmod.xint1.xcore.xota
 set o2 = xmod.xint2.xota
 set spos   = ( xmod.xint1.s1p xmod.xint2.s2p )
 set sneg   = ( xmod.xint1.s1n xmod.xint2.s2n )
-set cnodes = ( {$o1}.cm1s {$o1}.cm2s {$o2}.cm1s {$o2}.cm2s )
+set cnodes = ( {$o1}_cm1s {$o1}_cm2s {$o2}.cm1s {$o2}.cm2s )
 set ofsc   = ( voc1 voc2 voc3 voc4 )
 set ofst   = ( vot1 vot2 vot3 vot4 )
 * control reference and stage target of each loop, as in Bg1 to Bg4
-set crefs  = ( {$o1}.vb1 {$o1}.vp1 {$o2}.vb1 {$o2}.vp2 )
-set ctgts  = ( {$o1}.vr1 xmod.vocm {$o2}.vr1 xmod.vocm )
+set crefs  = ( {$o1}_vb1 {$o1}_vp1 {$o2}.vb1 {$o2}.vp2 )
+set ctgts  = ( {$o1}_vr1 xmod.vocm {$o2}.vr1 xmod.vocm )
 * stage output each control node steers, taken as the pair's common mode
-set cpos   = ( {$o1}.o1a xmod.x1p {$o2}.o1a xmod.x2p )
-set cneg   = ( {$o1}.o1b xmod.x1n {$o2}.o1b xmod.x2n )
+set cpos   = ( {$o1}_o1a xmod.x1p {$o2}.o1a xmod.x2p )
+set cneg   = ( {$o1}_o1b xmod.x1n {$o2}.o1b xmod.x2n )
 
 * Work vectors live in the constants plot, so that every analysis plot sees
 * them and indexed assignments reach them.
@@ -203,9 +205,9 @@ let tprev = ttake[1] - 195.3125e-9
 let tstop = ttake[1] + 1e-9
 save v(xmod.xint1.s1p) v(xmod.xint1.s1n) v(xmod.xint2.s2p) v(xmod.xint2.s2n)
 + v(xmod.xint2.m2p) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(xmod.vocm)
-+ v({$o1}.o1a) v({$o1}.o1b) v({$o2}.o1a) v({$o2}.o1b)
-+ v({$o1}.cm1s) v({$o1}.cm2s) v({$o2}.cm1s) v({$o2}.cm2s)
-+ v({$o1}.vb1) v({$o1}.vr1) v({$o1}.vp1) v({$o2}.vb1) v({$o2}.vr1) v({$o2}.vp2) v(avdd)
++ v({$o1}_o1a) v({$o1}_o1b) v({$o2}.o1a) v({$o2}.o1b)
++ v({$o1}_cm1s) v({$o1}_cm2s) v({$o2}.cm1s) v({$o2}.cm2s)
++ v({$o1}_vb1) v({$o1}_vr1) v({$o1}_vp1) v({$o2}.vb1) v({$o2}.vr1) v({$o2}.vp2) v(avdd)
 foreach ind lf1 lf2 lf3 lf4 lfm lg1 lg2 lg3 lg4 lcv lcvb lca lcb
   alter $ind = 1e-9
 end
@@ -231,10 +233,10 @@ set vinjn = ( ib1n ib2n none none none none )
 set iinj  = ( ii1p ii2p ici2 ici4 ici1 ici3 )
 set iinjn = ( ii1n ii2n none none none none )
 * driver side and gate side of each break, OTA outputs of the differential loops
-set nda   = ( xmod.xint1.s1n xmod.xint2.s2n {$o1}.cm2s {$o2}.cm2s {$o1}.cm1s {$o2}.cm1s )
-set nna   = ( {$o1}.inp {$o2}.inp {$o1}.cm2g {$o2}.cm2g {$o1}.cm1g {$o2}.cm1g )
+set nda   = ( xmod.xint1.s1n xmod.xint2.s2n {$o1}_cm2s {$o2}.cm2s {$o1}_cm1s {$o2}.cm1s )
+set nna   = ( {$o1}_inp {$o2}.inp {$o1}_cm2g {$o2}.cm2g {$o1}_cm1g {$o2}.cm1g )
 set ndb   = ( xmod.xint1.s1p xmod.xint2.s2p )
-set nnb   = ( {$o1}.inn {$o2}.inn )
+set nnb   = ( {$o1}_inn {$o2}.inn )
 set nop   = ( xmod.x1p xmod.x2p )
 set non   = ( xmod.x1n xmod.x2n )
 
