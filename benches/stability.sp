@@ -8,6 +8,7 @@ bhiloop stability of the OTA and common-mode loops in the running modulator
 .include $ROOT/cells/bhiloop.spice
 
 .param tclk = 195.3125n
+.param tdel = 4n
 
 * ------------------------------------------------------------------------------
 * Bench sources, zero input and mid trim code
@@ -32,15 +33,17 @@ Vtrim1  trim1   0  0
 Vtrim0  trim0   0  0
 
 * clk high is phase 1. The DC value is the phase that an operating point holds.
-Vclk    clk_s   0  dc 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+* The first edge waits 4 ns, so the DC ties open (1 to 2 ns) in a still
+* circuit. Opened during the first phase-1 edge they ended the run at ss_cold.
+Vclk    clk_s   0  dc 0 pulse(0 {vdd} {tdel} 1n 1n {tclk/2 - 1n} {tclk})
 Rclk    clk_s   clk 100
 
 * Two isolated pulses put breakpoints 1.5 to 7.4 ns after every clock edge, so
 * each internal phase edge starts with a small step. This keeps Newton out of
 * the comparator latch divergence that otherwise ends a clocked run.
-Vbka    bka     0  pulse(0 1 1.5n 0.7n 0.7n 0.7n {tclk/2})
+Vbka    bka     0  pulse(0 1 {tdel + 1.5n} 0.7n 0.7n 0.7n {tclk/2})
 Rbka    bka     0  1meg
-Vbkb    bkb     0  pulse(0 1 5.0n 0.8n 0.8n 0.8n {tclk/2})
+Vbkb    bkb     0  pulse(0 1 {tdel + 5.0n} 0.8n 0.8n 0.8n {tclk/2})
 Rbkb    bkb     0  1meg
 
 Xmod avdd dvdd 0 vinp vinn vrefp vrefn ibias clk cal
@@ -150,7 +153,7 @@ Ici2    0  xmod.xint1.xcore.xota.cm2s  dc 0 ac 0
 Ici3    0  xmod.xint2.xota.cm1s        dc 0 ac 0
 Ici4    0  xmod.xint2.xota.cm2s        dc 0 ac 0
 
-.option method=gear reltol=1e-4 rshunt=1e10
+.option method=gear reltol=1e-4 rshunt=1e11
 
 .control
 set noaskquit
@@ -191,14 +194,15 @@ let ota1_dc_gain_db = 1000
 let ota2_dc_gain_db = 1000
 let ota1_ugf_mhz = 1e6
 let ota2_ugf_mhz = 1e6
-let ttake[0] = 12*195.3125e-9 + 195.3125e-9/2 - 2e-9
-let ttake[1] = 13*195.3125e-9 - 2e-9
+let ttake[0] = 12*195.3125e-9 + 195.3125e-9/2 + 2e-9
+let ttake[1] = 13*195.3125e-9 + 2e-9
 let tprev = ttake[1] - 195.3125e-9
 
 * ------------------------------------------------------------------------------
 * Clocked run
 * ------------------------------------------------------------------------------
-* Levels are taken 2 ns before the end of each phase of the twelfth clock,
+* Levels are taken 2 ns before the end of each phase of the twelfth clock
+* (4 ns late, as the clock),
 * and their change over that clock is printed as level_drift_mv.
 let tstop = ttake[1] + 1e-9
 save v(xmod.xint1.s1p) v(xmod.xint1.s1n) v(xmod.xint2.s2p) v(xmod.xint2.s2n)
@@ -429,43 +433,21 @@ repeat 2
     let ti = (1 - iy)/iy
     let tl = (tv*ti - 1)/(tv + ti + 2)
 
-    * The sign is judged where the loop gain peaks. A loop of the wrong sign
-    * has its phase taken from -180 deg there and its margin capped at zero,
-    * so it can never read as good. The bounds are +45 and -135 deg, because a
-    * common-mode loop whose dominant pole lies below 1 kHz (OTA1's first
-    * stage at -40 C) already lags by more than 90 deg at the first point. A loop that never falls through unity
-    * (one latched by positive feedback in the transient) also reads zero. The
-    * margin is the worst over all crossings and the crossover is the last
-    * falling one.
+    * The sign is judged at the crossover, the last falling one, where a loop
+    * of the wrong sign leads by 0 to 180 deg once its phase is wrapped. Its
+    * margin is then capped at zero, so it can never read as good. A loop that
+    * never falls through unity (one latched by positive feedback in the
+    * transient) also reads zero. The margin is the worst over all crossings.
+    * Judged at the gain peak instead, OTA1's first-stage loop at ss_cold read
+    * as wrong, because two poles below 1 kHz put its peak near -170 deg.
     let tm = mag(tl)
     let tp = cph(tl)*180/pi
     let freq = real(frequency)
     let npts = length(tm)
     let tmax = vecmax(tm)
-    set j = 0
-    set jpk = 0
-    while $j < $&npts
-      let m0 = tm[$j]
-      if m0 = tmax
-        set jpk = $j
-      end
-      let tmp = $j + 1
-      set j = "$&tmp"
-    end
-    let ppk = tp[$jpk]
-    let shift = 360*floor((180 - ppk)/360)
-    let tp = tp + shift
-    let ppk = ppk + shift
-    let wrong = 0
-    if ppk > 45
-      let tp = tp - 360
-      let wrong = 1
-    end
-    if ppk < -135
-      let wrong = 1
-    end
     let pm = 180
     let fu = 0
+    let phu = 0
     set j = 1
     while $j < $&npts
       let tmp = $j - 1
@@ -475,17 +457,19 @@ repeat 2
       if (m0 - 1)*(m1 - 1) <= 0
         let fr = log(m0)/(log(m0) - log(m1))
         let ph = tp[$jm] + fr*(tp[$j] - tp[$jm])
+        let ph = ph - 360*floor((ph + 180)/360)
         if 180 + ph < pm
           let pm = 180 + ph
         end
         if m0 > m1
           let fu = freq[$jm]*exp(fr*log(freq[$j]/freq[$jm]))
+          let phu = ph
         end
       end
       let tmp = $j + 1
       set j = "$&tmp"
     end
-    if wrong = 1
+    if phu > 0
       if pm > 0
         let pm = 0
       end

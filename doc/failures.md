@@ -137,11 +137,18 @@ steady state, with offsets that put reference and target on the clocked
 run's levels. Every common-mode loop is closed at DC as it is in the circuit,
 the bisection is gone, and a run takes 27 operating points instead of about
 110. A gain of 30 in these ties sent every operating point to the slow
-transient fallback. The comparator outputs had an operating-point guess that
-put them low, against their phase-2 precharge, and the run at ss_cold, -40 C
-and 1.32 V lost its first operating point until the guess went. That
-operating point was also lost with a relative tolerance of 1e-3 for the
-clocked run, so the whole deck keeps 1e-4. The option line keeps
+transient fallback.
+
+The comparator latch is bistable in every held operating point, and its
+StrongARM also in phase 1, where OTA2's outputs are balanced. An
+operating-point guess on the latch was forgotten by gmin stepping, and the
+latch converged half way at ss_cold or lost the operating point at -40 C and
+1.08 V. A guess that put the StrongARM outputs low fought their phase-2
+precharge and lost the first operating point at -40 C and 1.32 V. Both are
+now tied at DC like the sense nodes, v high and vb low in every held
+operating point and the StrongARM outputs to the matching state in phase 1
+only. The first operating point was also lost with a relative tolerance of
+1e-3 for the clocked run, so the whole deck keeps 1e-4. The option line keeps
 rshunt=1e10, as the clocked benches do. Under the fault every stability run
 now finishes and prints a CMFB margin of 0 deg.
 
