@@ -58,7 +58,7 @@ Cbs     bs      0  100f
 * the common-mode sense nodes reach only capacitors and off switches. Gate
 * leakage sets no usable level there, so each is tied through 1e12 H to a
 * source. The inductor pins the node at DC and is over 6000 Tohm at 1 kHz,
-* where the sweep starts. A bench switch in series opens 1 ns into the
+* where the sweep starts. A bench switch in series opens 2 ns into the
 * transient, where the inductor is shrunk to keep the matrix scaled.
 Lf1     xmod.xint1.s1p              fs1x  1e12
 Lf2     xmod.xint1.s1n              fs2x  1e12
@@ -78,10 +78,15 @@ Sg1     fg1x  fg1  pin  0 benchsw
 Sg2     fg2x  fg2  pin  0 benchsw
 Sg3     fg3x  fg3  pin  0 benchsw
 Sg4     fg4x  fg4  pin  0 benchsw
-Vpin    pin   0  dc 1 pwl(0 1 1n 1 2n 0)
-Vpinm   pinm  0  dc 1 pwl(0 1 1n 1 2n 0)
-Vpinc   pinc  0  dc 0 pwl(0 0 1n 0)
-.model benchsw sw vt=0.5 vh=0 ron=1 roff=1e15
+* The switch controls are behavioural, because source stepping scales every
+* independent source and would open the ties half way through its ramp. The
+* phase-selected ties (m2p, StrongARM outputs) close at 5% of the ramp.
+Bpin    pin   0  v = max(0, min(1, (2e-9 - time)/1e-9))
+Bpinm   pinm  0  v = v(selm)*max(0, min(1, (2e-9 - time)/1e-9))
+Bpinc   pinc  0  v = v(selc)*max(0, min(1, (2e-9 - time)/1e-9))
+Vselm   selm  0  dc 1
+Vselc   selc  0  dc 0
+.model benchsw sw vt=0.05 vh=0 ron=1 roff=1e15
 
 Vf1     fs1   0  dc 0.3
 Vf2     fs2   0  dc 0.3
@@ -280,12 +285,12 @@ repeat 2
   if $phase = 1
     let tmp = vddv
     alter vclk dc = $&tmp
-    alter vpinm dc = 0
-    alter vpinc dc = 1
+    alter vselm dc = 0
+    alter vselc dc = 1
   else
     alter vclk dc = 0
-    alter vpinm dc = 1
-    alter vpinc dc = 0
+    alter vselm dc = 1
+    alter vselc dc = 0
   end
 
   let stran[0] = (lv[0] + lv[2])/2

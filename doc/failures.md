@@ -148,9 +148,14 @@ precharge and lost the first operating point at -40 C and 1.32 V. Both are
 now tied at DC like the sense nodes, v high and vb low in every held
 operating point and the StrongARM outputs to the matching state in phase 1
 only. The first operating point was also lost with a relative tolerance of
-1e-3 for the clocked run, so the whole deck keeps 1e-4. The option line keeps
-rshunt=1e10, as the clocked benches do. Under the fault every stability run
-now finishes and prints a CMFB margin of 0 deg.
+1e-3 for the clocked run, so the whole deck keeps 1e-4.
+
+At ss_cold, -40 C and 1.08 V the phase-2 operating points of the AC sweeps
+were still lost with rshunt=1e10 (100 pS on every node) and found with
+rshunt=1e11, the shunt that the clocked benches fall back to at ss_cold. At
+1.32 V the clocked run then stopped at 1.5 ns, where the DC ties open during
+the first phase-1 edge, so the first clock edge now waits 4 ns. Under the
+fault every stability run now finishes and prints a CMFB margin of 0 deg.
 
 ## 10. Stability testbench loads and levels typed in
 
@@ -172,8 +177,12 @@ are read from the injection itself at 1 kHz.
 ## 11. Common-mode margin read as a loop of the wrong sign
 
 With 60 driver fingers, OTA1's first-stage common-mode loop in phase 1 read
-0 deg at tt, -40 C and 1.08 V. Its loop gain peaks at 52 dB at the first
-point, 1 kHz, where its dominant pole has already turned the phase past
--90 deg, and the testbench took any peak phase beyond 90 deg either way for
-a loop of the wrong sign. The bounds are now +45 and -135 deg. A loop of the
-wrong sign starts near +180 deg and still reads 0 deg.
+0 deg at tt, -40 C and 1.08 V, and again at ss_cold, -40 C and 1.08 V. The
+testbench judged the sign at the gain peak and took a peak phase beyond
+90 deg either way for a loop of the wrong sign. This loop has two poles below
+1 kHz and a zero near 100 kHz, so its gain peaks at 4 kHz near -170 deg, and
+it still crosses unity at 7 MHz with 93 deg of margin.
+
+Fix: the sign is judged at the last falling crossover, where a loop of the
+wrong sign leads by 0 to 180 deg once its phase is wrapped, and the margin of
+each crossing is taken from its wrapped phase.
