@@ -8,6 +8,7 @@ bhiloop stability of the OTA and common-mode loops in the running modulator
 .include $ROOT/cells/bhiloop.spice
 
 .param tclk = 195.3125n
+.param tdel = 4n
 
 * ------------------------------------------------------------------------------
 * Bench sources, zero input and mid trim code
@@ -32,15 +33,17 @@ Vtrim1  trim1   0  0
 Vtrim0  trim0   0  0
 
 * clk high is phase 1. The DC value is the phase that an operating point holds.
-Vclk    clk_s   0  dc 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+* The first edge waits 4 ns, so the DC ties open (1 to 2 ns) in a still
+* circuit. Opened during the first phase-1 edge they ended the run at ss_cold.
+Vclk    clk_s   0  dc 0 pulse(0 {vdd} {tdel} 1n 1n {tclk/2 - 1n} {tclk})
 Rclk    clk_s   clk 100
 
 * Two isolated pulses put breakpoints 1.5 to 7.4 ns after every clock edge, so
 * each internal phase edge starts with a small step. This keeps Newton out of
 * the comparator latch divergence that otherwise ends a clocked run.
-Vbka    bka     0  pulse(0 1 1.5n 0.7n 0.7n 0.7n {tclk/2})
+Vbka    bka     0  pulse(0 1 {tdel + 1.5n} 0.7n 0.7n 0.7n {tclk/2})
 Rbka    bka     0  1meg
-Vbkb    bkb     0  pulse(0 1 5.0n 0.8n 0.8n 0.8n {tclk/2})
+Vbkb    bkb     0  pulse(0 1 {tdel + 5.0n} 0.8n 0.8n 0.8n {tclk/2})
 Rbkb    bkb     0  1meg
 
 Xmod avdd dvdd 0 vinp vinn vrefp vrefn ibias clk cal
@@ -55,7 +58,7 @@ Cbs     bs      0  100f
 * the common-mode sense nodes reach only capacitors and off switches. Gate
 * leakage sets no usable level there, so each is tied through 1e12 H to a
 * source. The inductor pins the node at DC and is over 6000 Tohm at 1 kHz,
-* where the sweep starts. A bench switch in series opens 1 ns into the
+* where the sweep starts. A bench switch in series opens 2 ns into the
 * transient, where the inductor is shrunk to keep the matrix scaled.
 Lf1     xmod.xint1.s1p              fs1x  1e12
 Lf2     xmod.xint1.s1n              fs2x  1e12
@@ -75,10 +78,15 @@ Sg1     fg1x  fg1  pin  0 benchsw
 Sg2     fg2x  fg2  pin  0 benchsw
 Sg3     fg3x  fg3  pin  0 benchsw
 Sg4     fg4x  fg4  pin  0 benchsw
-Vpin    pin   0  dc 1 pwl(0 1 1n 1 2n 0)
-Vpinm   pinm  0  dc 1 pwl(0 1 1n 1 2n 0)
-Vpinc   pinc  0  dc 0 pwl(0 0 1n 0)
-.model benchsw sw vt=0.5 vh=0 ron=1 roff=1e15
+* The switch controls are behavioural, because source stepping scales every
+* independent source and would open the ties half way through its ramp. The
+* phase-selected ties (m2p, StrongARM outputs) close at 5% of the ramp.
+Bpin    pin   0  v = max(0, min(1, (2e-9 - time)/1e-9))
+Bpinm   pinm  0  v = v(selm)*max(0, min(1, (2e-9 - time)/1e-9))
+Bpinc   pinc  0  v = v(selc)*max(0, min(1, (2e-9 - time)/1e-9))
+Vselm   selm  0  dc 1
+Vselc   selc  0  dc 0
+.model benchsw sw vt=0.05 vh=0 ron=1 roff=1e15
 
 Vf1     fs1   0  dc 0.3
 Vf2     fs2   0  dc 0.3
@@ -150,7 +158,7 @@ Ici2    0  xmod.xint1.xcore.xota_cm2s  dc 0 ac 0
 Ici3    0  xmod.xint2.xota.cm1s        dc 0 ac 0
 Ici4    0  xmod.xint2.xota.cm2s        dc 0 ac 0
 
-.option method=gear reltol=1e-4 rshunt=1e10
+.option method=gear reltol=1e-4 rshunt=1e11
 
 .control
 set noaskquit
@@ -193,14 +201,15 @@ let ota1_dc_gain_db = 1000
 let ota2_dc_gain_db = 1000
 let ota1_ugf_mhz = 1e6
 let ota2_ugf_mhz = 1e6
-let ttake[0] = 12*195.3125e-9 + 195.3125e-9/2 - 2e-9
-let ttake[1] = 13*195.3125e-9 - 2e-9
+let ttake[0] = 12*195.3125e-9 + 195.3125e-9/2 + 2e-9
+let ttake[1] = 13*195.3125e-9 + 2e-9
 let tprev = ttake[1] - 195.3125e-9
 
 * ------------------------------------------------------------------------------
 * Clocked run
 * ------------------------------------------------------------------------------
-* Levels are taken 2 ns before the end of each phase of the twelfth clock,
+* Levels are taken 2 ns before the end of each phase of the twelfth clock
+* (4 ns late, as the clock),
 * and their change over that clock is printed as level_drift_mv.
 let tstop = ttake[1] + 1e-9
 save v(xmod.xint1.s1p) v(xmod.xint1.s1n) v(xmod.xint2.s2p) v(xmod.xint2.s2n)
@@ -278,12 +287,12 @@ repeat 2
   if $phase = 1
     let tmp = vddv
     alter vclk dc = $&tmp
-    alter vpinm dc = 0
-    alter vpinc dc = 1
+    alter vselm dc = 0
+    alter vselc dc = 1
   else
     alter vclk dc = 0
-    alter vpinm dc = 1
-    alter vpinc dc = 0
+    alter vselm dc = 1
+    alter vselc dc = 0
   end
 
   let stran[0] = (lv[0] + lv[2])/2
@@ -431,43 +440,21 @@ repeat 2
     let ti = (1 - iy)/iy
     let tl = (tv*ti - 1)/(tv + ti + 2)
 
-    * The sign is judged where the loop gain peaks. A loop of the wrong sign
-    * has its phase taken from -180 deg there and its margin capped at zero,
-    * so it can never read as good. The bounds are +45 and -135 deg, because a
-    * common-mode loop whose dominant pole lies below 1 kHz (OTA1's first
-    * stage at -40 C) already lags by more than 90 deg at the first point. A loop that never falls through unity
-    * (one latched by positive feedback in the transient) also reads zero. The
-    * margin is the worst over all crossings and the crossover is the last
-    * falling one.
+    * The sign is judged at the crossover, the last falling one, where a loop
+    * of the wrong sign leads by 0 to 180 deg once its phase is wrapped. Its
+    * margin is then capped at zero, so it can never read as good. A loop that
+    * never falls through unity (one latched by positive feedback in the
+    * transient) also reads zero. The margin is the worst over all crossings.
+    * Judged at the gain peak instead, OTA1's first-stage loop at ss_cold read
+    * as wrong, because two poles below 1 kHz put its peak near -170 deg.
     let tm = mag(tl)
     let tp = cph(tl)*180/pi
     let freq = real(frequency)
     let npts = length(tm)
     let tmax = vecmax(tm)
-    set j = 0
-    set jpk = 0
-    while $j < $&npts
-      let m0 = tm[$j]
-      if m0 = tmax
-        set jpk = $j
-      end
-      let tmp = $j + 1
-      set j = "$&tmp"
-    end
-    let ppk = tp[$jpk]
-    let shift = 360*floor((180 - ppk)/360)
-    let tp = tp + shift
-    let ppk = ppk + shift
-    let wrong = 0
-    if ppk > 45
-      let tp = tp - 360
-      let wrong = 1
-    end
-    if ppk < -135
-      let wrong = 1
-    end
     let pm = 180
     let fu = 0
+    let phu = 0
     set j = 1
     while $j < $&npts
       let tmp = $j - 1
@@ -477,17 +464,19 @@ repeat 2
       if (m0 - 1)*(m1 - 1) <= 0
         let fr = log(m0)/(log(m0) - log(m1))
         let ph = tp[$jm] + fr*(tp[$j] - tp[$jm])
+        let ph = ph - 360*floor((ph + 180)/360)
         if 180 + ph < pm
           let pm = 180 + ph
         end
         if m0 > m1
           let fu = freq[$jm]*exp(fr*log(freq[$j]/freq[$jm]))
+          let phu = ph
         end
       end
       let tmp = $j + 1
       set j = "$&tmp"
     end
-    if wrong = 1
+    if phu > 0
       if pm > 0
         let pm = 0
       end

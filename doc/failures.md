@@ -150,13 +150,25 @@ steady state, with offsets that put reference and target on the clocked
 run's levels. Every common-mode loop is closed at DC as it is in the circuit,
 the bisection is gone, and a run takes 27 operating points instead of about
 110. A gain of 30 in these ties sent every operating point to the slow
-transient fallback. The comparator outputs had an operating-point guess that
-put them low, against their phase-2 precharge, and the run at ss_cold, -40 C
-and 1.32 V lost its first operating point until the guess went. That
-operating point was also lost with a relative tolerance of 1e-3 for the
-clocked run, so the whole deck keeps 1e-4. The option line keeps
-rshunt=1e10, as the clocked benches do. Under the fault every stability run
-now finishes and prints a CMFB margin of 0 deg.
+transient fallback.
+
+The comparator latch is bistable in every held operating point, and its
+StrongARM also in phase 1, where OTA2's outputs are balanced. An
+operating-point guess on the latch was forgotten by gmin stepping, and the
+latch converged half way at ss_cold or lost the operating point at -40 C and
+1.08 V. A guess that put the StrongARM outputs low fought their phase-2
+precharge and lost the first operating point at -40 C and 1.32 V. Both are
+now tied at DC like the sense nodes, v high and vb low in every held
+operating point and the StrongARM outputs to the matching state in phase 1
+only. The first operating point was also lost with a relative tolerance of
+1e-3 for the clocked run, so the whole deck keeps 1e-4.
+
+At ss_cold, -40 C and 1.08 V the phase-2 operating points of the AC sweeps
+were still lost with rshunt=1e10 (100 pS on every node) and found with
+rshunt=1e11, the shunt that the clocked benches fall back to at ss_cold. At
+1.32 V the clocked run then stopped at 1.5 ns, where the DC ties open during
+the first phase-1 edge, so the first clock edge now waits 4 ns. Under the
+fault every stability run now finishes and prints a CMFB margin of 0 deg.
 
 ## 10. Time step collapse again with the core extracted
 
@@ -266,11 +278,15 @@ are read from the injection itself at 1 kHz.
 ## 14. Common-mode margin read as a loop of the wrong sign
 
 With 60 driver fingers, OTA1's first-stage common-mode loop in phase 1 read
-0 deg at tt, -40 C and 1.08 V. Its loop gain peaks at 52 dB at the first
-point, 1 kHz, where its dominant pole has already turned the phase past
--90 deg, and the testbench took any peak phase beyond 90 deg either way for
-a loop of the wrong sign. The bounds are now +45 and -135 deg. A loop of the
-wrong sign starts near +180 deg and still reads 0 deg.
+0 deg at tt, -40 C and 1.08 V, and again at ss_cold, -40 C and 1.08 V. The
+testbench judged the sign at the gain peak and took a peak phase beyond
+90 deg either way for a loop of the wrong sign. This loop has two poles below
+1 kHz and a zero near 100 kHz, so its gain peaks at 4 kHz near -170 deg, and
+it still crosses unity at 7 MHz with 93 deg of margin.
+
+Fix: the sign is judged at the last falling crossover, where a loop of the
+wrong sign leads by 0 to 180 deg once its phase is wrapped, and the margin of
+each crossing is taken from its wrapped phase.
 
 ## 15. No lane for the pair gates after the OTA1 resize
 
