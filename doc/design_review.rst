@@ -189,9 +189,12 @@ and the run that now covers it.
        and held the summing nodes at 0.30 V where the loop sits at 0.32 to
        0.37 V.
      - serious
-     - Loads and levels are taken from the cells and from a clocked run of
-       the integrators.
-     - stability bench, rows ota_phase_margin and cmfb_phase_margin.
+     - The bench runs the whole modulator for 12 clocks at zero input, then
+       holds each phase at the levels the clocked run reached. Loads come
+       from the cells, the drawn core's from its extraction. The differential
+       loops break at 50 ohm gate resistors in each OTA.
+     - stability bench, rows ota_phase_margin, cmfb_phase_margin,
+       stability_held_levels and stability_settling.
    * - C5
      - cmfb_settle_clock, drive_overlap_ns, op_tran_delta_mv and the
        summing-node common modes printed with no limit.
@@ -203,18 +206,28 @@ and the run that now covers it.
      - Under the planted CMFB swap one stability run lost its operating
        point, so the fault was a listed miss.
      - serious
-     - The operating point was mended at its cause in the stability bench.
-     - fault ota1_cmfb_swap, caught at every corner.
+     - Each common-mode sense node is tied at DC to what its refresh
+       capacitors hold, so every loop is closed at DC and the bisection that
+       lost the operating point is gone. With OTA1 drawn, a swap in its
+       schematic no longer reaches the simulated circuit, so that fault is
+       caught by LVS and the margin row is guarded by the same swap in OTA2.
+     - faults ota1_cmfb_swap (LVS of the core) and ota2_cmfb_swap
+       (cmfb_phase_margin).
    * - C7
      - OTA2's output common mode sat 14 to 30 mV below VOCM.
      - minor
-     - Replica and load mirror matched at their cause in OTA2.
-     - stability bench output common-mode rows, startup_cm_error.
+     - The output CMFB of both OTAs refers to a replica diode (vp1, vp2)
+       that carries what one driver finger sinks, so loads and driver share
+       one reference.
+     - rows ota1_output_cm_error and ota2_output_cm_error (10 mV),
+       startup_cm_error.
    * - C8
      - OTA1 crossed over at 20.3 MHz at ss, 1.08 V, 85 C against 25 MHz.
      - minor
-     - More first-stage current.
-     - stability bench crossover rows.
+     - OTA1's Miller capacitors shrink from 0.44 to 0.32 pF and its second
+       stage runs at 90 uA on 60 fingers. OTA2 takes a quarter more bias.
+     - rows ota1_crossover (25 MHz), ota2_crossover (15 MHz) and ota1_dc_gain
+       (66 dB).
    * - C9
      - The integrator bench kept x1 within 0.125 V of its start.
      - minor
