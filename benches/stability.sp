@@ -73,20 +73,18 @@ Sf1     fs1x  fs1  pin  0 benchsw
 Sf2     fs2x  fs2  pin  0 benchsw
 Sf3     fs3x  fs3  pin  0 benchsw
 Sf4     fs4x  fs4  pin  0 benchsw
-Sfm     fsmx  fsm  pinm 0 benchsw
+Sfm     fsmx  fsmr pin  0 benchsw
+Rsm     fsmr  fsm  1
 Sg1     fg1x  fg1  pin  0 benchsw
 Sg2     fg2x  fg2  pin  0 benchsw
 Sg3     fg3x  fg3  pin  0 benchsw
 Sg4     fg4x  fg4  pin  0 benchsw
-* The switch controls are behavioural, because source stepping scales every
+* The switch control is behavioural, because source stepping scales every
 * independent source and would open the ties half way through its ramp. The
-* phase-selected ties (m2p, StrongARM outputs) close at 5% of the ramp.
+* phase-selected ties (m2p, StrongARM outputs) are opened by altering their
+* series resistors, which source stepping leaves alone too.
 Bpin    pin   0  v = max(0, min(1, (2e-9 - time)/1e-9))
-Bpinm   pinm  0  v = v(selm)*max(0, min(1, (2e-9 - time)/1e-9))
-Bpinc   pinc  0  v = v(selc)*max(0, min(1, (2e-9 - time)/1e-9))
-Vselm   selm  0  dc 1
-Vselc   selc  0  dc 0
-.model benchsw sw vt=0.05 vh=0 ron=1 roff=1e15
+.model benchsw sw vt=0.5 vh=0 ron=1 roff=1e15
 
 Vf1     fs1   0  dc 0.3
 Vf2     fs2   0  dc 0.3
@@ -106,8 +104,10 @@ Lca     xmod.xcomp.outa             fcax  1e12
 Lcb     xmod.xcomp.outb             fcbx  1e12
 Scv     fcvx  dvdd pin  0 benchsw
 Scvb    fcvbx 0    pin  0 benchsw
-Sca     fcax  0    pinc 0 benchsw
-Scb     fcbx  dvdd pinc 0 benchsw
+Sca     fcax  fcar pin  0 benchsw
+Scb     fcbx  fcbr pin  0 benchsw
+Rsca    fcar  0    1e15
+Rscb    fcbr  dvdd 1e15
 
 * Each sense node is tied to its control reference plus its stage's
 * common-mode error, which is what the refresh capacitors hold in steady
@@ -139,7 +139,9 @@ Vot4    ot4   0  dc 0
 * Differential loops break at the gate resistors of each OTA's input pair,
 * common-mode loops at the series resistor of each control line. A current
 * I across a resistor R equals a source I*R in series with it, and R is read
-* from the same injection at 1 kHz, where the gate side draws no current.
+* from the same injection at 1 kHz, where the gate side draws no current. The
+* injections are 1 nA. With 1 A, operating points that followed an AC sweep
+* were lost at -40 C.
 Ib1p    xmod.xint1.s1n              xmod.xint1.xcore.xota.inp   dc 0 ac 0
 Ib1n    xmod.xint1.s1p              xmod.xint1.xcore.xota.inn   dc 0 ac 0
 Ib2p    xmod.xint2.s2n              xmod.xint2.xota.inp         dc 0 ac 0
@@ -263,8 +265,10 @@ foreach nd $probe
   set ix = "$&tmp"
 end
 
-set phase = 1
-repeat 2
+* Phase 2 goes first, because its operating point starts from the end of the
+* clocked run, which is a phase-2 state, and from nothing else converged at
+* tt, -40 C and 1.32 V.
+foreach phase 2 1
   setplot const
   if $phase = 1
     let tk = ttake[0]
@@ -285,12 +289,14 @@ repeat 2
   if $phase = 1
     let tmp = vddv
     alter vclk dc = $&tmp
-    alter vselm dc = 0
-    alter vselc dc = 1
+    alter rsm = 1e15
+    alter rsca = 1
+    alter rscb = 1
   else
     alter vclk dc = 0
-    alter vselm dc = 1
-    alter vselc dc = 0
+    alter rsm = 1
+    alter rsca = 1e15
+    alter rscb = 1e15
   end
 
   let stran[0] = (lv[0] + lv[2])/2
@@ -394,11 +400,11 @@ repeat 2
     set nb = $nna[$k]
 
     if $k <= 2
-      alter @{$vp}[acmag] = 0.5
-      alter @{$vn}[acmag] = 0.5
+      alter @{$vp}[acmag] = 0.5n
+      alter @{$vn}[acmag] = 0.5n
       alter @{$vn}[acphase] = 180
     else
-      alter @{$vp}[acmag] = 1
+      alter @{$vp}[acmag] = 1n
     end
     ac dec 20 1k 10g
     set pv = $curplot
@@ -406,11 +412,11 @@ repeat 2
     if $k <= 2
       alter @{$vn}[acmag] = 0
       alter @{$vn}[acphase] = 0
-      alter @{$ip}[acmag] = 0.5
-      alter @{$in}[acmag] = 0.5
+      alter @{$ip}[acmag] = 0.5n
+      alter @{$in}[acmag] = 0.5n
       alter @{$in}[acphase] = 180
     else
-      alter @{$ip}[acmag] = 1
+      alter @{$ip}[acmag] = 1n
     end
     ac dec 20 1k 10g
     alter @{$ip}[acmag] = 0
@@ -423,19 +429,19 @@ repeat 2
       set xn = $non[$k]
       let vad = {$pv}.v({$na}) - {$pv}.v({$la})
       let vbd = {$pv}.v({$nb}) - {$pv}.v({$lb})
-      let rbrk = real(vbd[0] - vad[0])
-      let tv = -vad/(vad + rbrk)
+      let rbrk = real(vbd[0] - vad[0])/1e-9
+      let tv = -vad/(vad + rbrk*1e-9)
       let iy = (v({$na}) - v({$la}) - v({$nb}) + v({$lb}))/rbrk
       let gain = ({$pv}.v({$xp}) - {$pv}.v({$xn}))/vbd
       let gaindb = 20*log10(mag(gain[0]))
     else
       let vad = {$pv}.v({$na})
       let vbd = {$pv}.v({$nb})
-      let rbrk = real(vbd[0] - vad[0])
-      let tv = -vad/(vad + rbrk)
+      let rbrk = real(vbd[0] - vad[0])/1e-9
+      let tv = -vad/(vad + rbrk*1e-9)
       let iy = (v({$na}) - v({$nb}))/rbrk
     end
-    let ti = (1 - iy)/iy
+    let ti = (1e-9 - iy)/iy
     let tl = (tv*ti - 1)/(tv + ti + 2)
 
     * The sign is judged at the crossover, the last falling one, where a loop
@@ -517,8 +523,6 @@ repeat 2
     let tmp = $k + 1
     set k = "$&tmp"
   end
-  let tmp = $phase + 1
-  set phase = "$&tmp"
 end
 
 let op_tran_delta_mv = worst*1e3

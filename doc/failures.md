@@ -137,25 +137,25 @@ steady state, with offsets that put reference and target on the clocked
 run's levels. Every common-mode loop is closed at DC as it is in the circuit,
 the bisection is gone, and a run takes 27 operating points instead of about
 110. A gain of 30 in these ties sent every operating point to the slow
-transient fallback.
+transient fallback. Under the fault every stability run now finishes and
+prints a CMFB margin of 0 deg.
 
-The comparator latch is bistable in every held operating point, and its
-StrongARM also in phase 1, where OTA2's outputs are balanced. An
-operating-point guess on the latch was forgotten by gmin stepping, and the
-latch converged half way at ss_cold or lost the operating point at -40 C and
-1.08 V. A guess that put the StrongARM outputs low fought their phase-2
-precharge and lost the first operating point at -40 C and 1.32 V. Both are
-now tied at DC like the sense nodes, v high and vb low in every held
-operating point and the StrongARM outputs to the matching state in phase 1
-only. The first operating point was also lost with a relative tolerance of
-1e-3 for the clocked run, so the whole deck keeps 1e-4.
+At -40 C the operating points of the modulator still need source stepping,
+and four more causes of lost operating points were found and removed, listed
+in the table below.
 
-At ss_cold, -40 C and 1.08 V the phase-2 operating points of the AC sweeps
-were still lost with rshunt=1e10 (100 pS on every node) and found with
-rshunt=1e11, the shunt that the clocked benches fall back to at ss_cold. At
-1.32 V the clocked run then stopped at 1.5 ns, where the DC ties open during
-the first phase-1 edge, so the first clock edge now waits 4 ns. Under the
-fault every stability run now finishes and prints a CMFB margin of 0 deg.
+| Seen at | Cause | Fix |
+|---|---|---|
+| ss_cold, -40 C, 1.08 V | the comparator latch, bistable in every held phase, settled half way or not at all, and a .nodeset guess is forgotten by gmin stepping | v and vb tied high and low at DC, the StrongARM outputs to the matching state in phase 1 |
+| ss_cold, -40 C, 1.32 V | a guess that put the StrongARM outputs low fought their phase-2 precharge | no guess on them |
+| tt, -40 C, 1.32 V | source stepping scaled the switch controls of the DC ties, which opened half way through its ramp | behavioural switch controls, which it leaves alone |
+| ss_cold, -40 C, 1.32 V | the ties opened during the first phase-1 edge and the clocked run stopped at 1.5 ns | first clock edge 4 ns later |
+
+The first operating point at ss_cold was also lost with a relative tolerance
+of 1e-3 for the clocked run, so the whole deck keeps 1e-4, and the option
+line sets rshunt=1e11, the shunt that the clocked benches fall back to at
+ss_cold, under which the ss_cold operating points converged where 1e10 lost
+some.
 
 ## 10. Stability testbench loads and levels typed in
 
