@@ -73,18 +73,20 @@ Sf1     fs1x  fs1  pin  0 benchsw
 Sf2     fs2x  fs2  pin  0 benchsw
 Sf3     fs3x  fs3  pin  0 benchsw
 Sf4     fs4x  fs4  pin  0 benchsw
-Sfm     fsmx  fsmr pin  0 benchsw
-Rsm     fsmr  fsm  1
+Sfm     fsmx  fsm  pinm 0 benchsw
 Sg1     fg1x  fg1  pin  0 benchsw
 Sg2     fg2x  fg2  pin  0 benchsw
 Sg3     fg3x  fg3  pin  0 benchsw
 Sg4     fg4x  fg4  pin  0 benchsw
-* The switch control is behavioural, because source stepping scales every
+* The switch controls are behavioural, because source stepping scales every
 * independent source and would open the ties half way through its ramp. The
-* phase-selected ties (m2p, StrongARM outputs) are opened by altering their
-* series resistors, which source stepping leaves alone too.
+* phase-selected ties (m2p, StrongARM outputs) close at 5% of the ramp.
 Bpin    pin   0  v = max(0, min(1, (2e-9 - time)/1e-9))
-.model benchsw sw vt=0.5 vh=0 ron=1 roff=1e15
+Bpinm   pinm  0  v = v(selm)*max(0, min(1, (2e-9 - time)/1e-9))
+Bpinc   pinc  0  v = v(selc)*max(0, min(1, (2e-9 - time)/1e-9))
+Vselm   selm  0  dc 1
+Vselc   selc  0  dc 0
+.model benchsw sw vt=0.05 vh=0 ron=1 roff=1e15
 
 Vf1     fs1   0  dc 0.3
 Vf2     fs2   0  dc 0.3
@@ -104,10 +106,8 @@ Lca     xmod.xcomp.outa             fcax  1e12
 Lcb     xmod.xcomp.outb             fcbx  1e12
 Scv     fcvx  dvdd pin  0 benchsw
 Scvb    fcvbx 0    pin  0 benchsw
-Sca     fcax  fcar pin  0 benchsw
-Scb     fcbx  fcbr pin  0 benchsw
-Rsca    fcar  0    1e15
-Rscb    fcbr  dvdd 1e15
+Sca     fcax  0    pinc 0 benchsw
+Scb     fcbx  dvdd pinc 0 benchsw
 
 * Each sense node is tied to its control reference plus its stage's
 * common-mode error, which is what the refresh capacitors hold in steady
@@ -265,9 +265,8 @@ foreach nd $probe
   set ix = "$&tmp"
 end
 
-* Phase 2 goes first, because its operating point starts from the end of the
-* clocked run, which is a phase-2 state, and from nothing else converged at
-* tt, -40 C and 1.32 V.
+* Phase 2 goes first, so that its operating point follows the end of the
+* clocked run, which is a phase-2 state.
 foreach phase 2 1
   setplot const
   if $phase = 1
@@ -289,14 +288,12 @@ foreach phase 2 1
   if $phase = 1
     let tmp = vddv
     alter vclk dc = $&tmp
-    alter rsm = 1e15
-    alter rsca = 1
-    alter rscb = 1
+    alter vselm dc = 0
+    alter vselc dc = 1
   else
     alter vclk dc = 0
-    alter rsm = 1
-    alter rsca = 1e15
-    alter rscb = 1e15
+    alter vselm dc = 1
+    alter vselc dc = 0
   end
 
   let stran[0] = (lv[0] + lv[2])/2

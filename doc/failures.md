@@ -148,14 +148,16 @@ in the table below.
 |---|---|---|
 | ss_cold, -40 C, 1.08 V | the comparator latch, bistable in every held phase, settled half way or not at all, and a .nodeset guess is forgotten by gmin stepping | v and vb tied high and low at DC, the StrongARM outputs to the matching state in phase 1 |
 | ss_cold, -40 C, 1.32 V | a guess that put the StrongARM outputs low fought their phase-2 precharge | no guess on them |
-| tt, -40 C, 1.32 V | source stepping scaled the switch controls of the DC ties, which opened half way through its ramp | behavioural switch controls, which it leaves alone |
+| tt, -40 C, 1.32 V | source stepping scaled the switch controls of the DC ties, which opened half way through its ramp | a behavioural switch control, and series resistors altered between phases for the phase-held ties |
 | ss_cold, -40 C, 1.32 V | the ties opened during the first phase-1 edge and the clocked run stopped at 1.5 ns | first clock edge 4 ns later |
 
 The first operating point at ss_cold was also lost with a relative tolerance
 of 1e-3 for the clocked run, so the whole deck keeps 1e-4, and the option
 line sets rshunt=1e11, the shunt that the clocked benches fall back to at
 ss_cold, under which the ss_cold operating points converged where 1e10 lost
-some.
+some. The phase-2 loops are measured first, because that operating point
+starts from the end of the clocked run, and the loop injections are 1 nA
+instead of 1 A.
 
 ## 10. Stability testbench loads and levels typed in
 
