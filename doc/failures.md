@@ -90,7 +90,20 @@ supply and temperature cases of each corner are given below.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-FIGURES
+| OTA phase margin | 60 deg min | 70.8 deg | 73.0 deg | 68.7 deg |
+| CMFB phase margin | 45 deg min | 94.4 deg | 92.9 deg | 95.1 deg |
+| OTA1 crossover | 25 MHz min | 30.1 MHz | 26.8 MHz | 34.1 MHz |
+| OTA2 crossover | 15 MHz min | 20.4 MHz | 18.2 MHz | 23.1 MHz |
+| OTA1 DC gain | 66 dB min | 67.2 dB | 68.0 dB | 66.3 dB |
+| OTA1 output common mode | 10 mV max | 5.7 mV | 7.0 mV | 5.1 mV |
+| OTA2 output common mode | 10 mV max | 6.7 mV | 5.9 mV | 7.5 mV |
+
+The tt column leaves out -40 C at 1.32 V, whose run is lost (entry 12). At
+tt, 27 C and 1.2 V the analog supply draws 321 uA against 232 uA before, so
+the modulator's 0.29 mW rises to about 0.40 mW, over the 0.38 mW budget and
+within the 0.6 mW limit. Half-gain output swings at ss, -40 C and 1.08 V moved
+from -0.321/+0.333 V to -0.303/+0.340 V (OTA1) and from -0.413/+0.419 V to
+-0.401/+0.413 V (OTA2) in a DC sweep of the OTAs alone.
 
 ## 7. OTA2 output common mode low
 
@@ -105,7 +118,8 @@ Fix: the output CMFB now refers to vp2, the gate of four XM6 fingers in a
 diode that carries what one XM5 finger sinks at vr1. The loads and the driver
 share one replica, and only the replica's own drain voltages remain as an
 error. OTA1 got the same reference (vp1, with a cascoded NMOS copy) when its
-second stage stopped matching XMpd.
+second stage stopped matching XMpd. The outputs now sit 1 to 8 mV above
+VOCM at the end of either phase (table in entry 6).
 
 ## 8. Repeated time points in ngspice output
 
@@ -148,16 +162,16 @@ in the table below.
 |---|---|---|
 | ss_cold, -40 C, 1.08 V | the comparator latch, bistable in every held phase, settled half way or not at all, and a .nodeset guess is forgotten by gmin stepping | v and vb tied high and low at DC, the StrongARM outputs to the matching state in phase 1 |
 | ss_cold, -40 C, 1.32 V | a guess that put the StrongARM outputs low fought their phase-2 precharge | no guess on them |
-| tt, -40 C, 1.32 V | source stepping scaled the switch controls of the DC ties, which opened half way through its ramp | a behavioural switch control, and series resistors altered between phases for the phase-held ties |
+| tt, -40 C, 1.32 V | source stepping scaled the switch controls of the DC ties, which opened half way through its ramp | behavioural switch controls, which it leaves alone |
 | ss_cold, -40 C, 1.32 V | the ties opened during the first phase-1 edge and the clocked run stopped at 1.5 ns | first clock edge 4 ns later |
 
 The first operating point at ss_cold was also lost with a relative tolerance
 of 1e-3 for the clocked run, so the whole deck keeps 1e-4, and the option
 line sets rshunt=1e11, the shunt that the clocked benches fall back to at
 ss_cold, under which the ss_cold operating points converged where 1e10 lost
-some. The phase-2 loops are measured first, because that operating point
-starts from the end of the clocked run, and the loop injections are 1 nA
-instead of 1 A.
+some. The phase-2 loops are measured first, so that their operating point
+follows the end of the clocked run, and the loop injections are 1 nA instead
+of 1 A.
 
 ## 10. Stability testbench loads and levels typed in
 
@@ -188,3 +202,14 @@ it still crosses unity at 7 MHz with 93 deg of margin.
 Fix: the sign is judged at the last falling crossover, where a loop of the
 wrong sign leads by 0 to 180 deg once its phase is wrapped, and the margin of
 each crossing is taken from its wrapped phase.
+
+## 12. Operating points lost at tt, -40 C and 1.32 V (open)
+
+With rshunt=1e11 the stability run at tt, -40 C and 1.32 V loses its
+phase-2 operating point: gmin stepping, source stepping and the transient
+fallback all fail, and every later sweep of the run fails the same way. With
+rshunt=1e10 that run passed in an earlier form of the deck, and in this form
+the first operating point at ss_cold, -40 C and 1.32 V was lost instead. No
+single option set has yet given all twelve runs. The next step is to find which node's Newton step diverges at that
+operating point, since the kit's OSDI models have no voltage limiting.
+
