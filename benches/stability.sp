@@ -50,7 +50,6 @@ Xmod avdd dvdd 0 vinp vinn vrefp vrefn ibias clk cal
 + trim5 trim4 trim3 trim2 trim1 trim0 bs bhiloop
 Cbs     bs      0  100f
 
-
 * ------------------------------------------------------------------------------
 * DC paths for floating nodes
 * ------------------------------------------------------------------------------
@@ -208,9 +207,8 @@ let tprev = ttake[1] - 195.3125e-9
 * ------------------------------------------------------------------------------
 * Clocked run
 * ------------------------------------------------------------------------------
-* Levels are taken 2 ns before the end of each phase of the twelfth clock
-* (4 ns late, as the clock),
-* and their change over that clock is printed as level_drift_mv.
+* Levels are taken 2 ns before the end of each phase of the last clock, and
+* their change over that clock is printed as level_drift_mv.
 let tstop = ttake[1] + 1e-9
 save v(xmod.xint1.s1p) v(xmod.xint1.s1n) v(xmod.xint2.s2p) v(xmod.xint2.s2n)
 + v(xmod.xint2.m2p) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(xmod.vocm)
