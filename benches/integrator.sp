@@ -97,7 +97,9 @@ Xcomp x2p x2n p1 vcmp vcmpb dvdd 0 comparator
 
 * Default tolerances: reltol 1e-4, abstol 1e-11 and vntol 1e-5 gave every
 * charge-transfer error within 0.0003 % at tt, 1.2 V, 27 C, for 1.7 times the CPU.
-.option method=gear rshunt=1e10
+* noopiter: the operating point starts from gmin stepping. Plain Newton from
+* 0 V, then gmin and source stepping, lost it at ss_cold (-40 C, 1.08 V).
+.option method=gear rshunt=1e10 noopiter
 .control
 set wr_singlescale
 set wr_vecnames

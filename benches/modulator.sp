@@ -40,7 +40,9 @@ Xdut avdd dvdd 0 vinp vinn vrefp vrefn ibias clk cal
 + trim5 trim4 trim3 trim2 trim1 trim0 bs bhiloop
 Cbs bs 0 100f
 
-.option method=gear rshunt=1e10 trtol=10
+* noopiter: the operating point starts from gmin stepping. Plain Newton from
+* 0 V, then gmin and source stepping, lost it at ss_cold (-40 C, 1.08 V).
+.option method=gear rshunt=1e10 trtol=10 noopiter
 .control
 set wr_singlescale
 set wr_vecnames

@@ -50,7 +50,6 @@ Xmod avdd dvdd 0 vinp vinn vrefp vrefn ibias clk cal
 + trim5 trim4 trim3 trim2 trim1 trim0 bs bhiloop
 Cbs     bs      0  100f
 
-
 * ------------------------------------------------------------------------------
 * DC paths for floating nodes
 * ------------------------------------------------------------------------------
@@ -139,7 +138,9 @@ Vot4    ot4   0  dc 0
 * Differential loops break at the gate resistors of each OTA's input pair,
 * common-mode loops at the series resistor of each control line. A current
 * I across a resistor R equals a source I*R in series with it, and R is read
-* from the same injection at 1 kHz, where the gate side draws no current.
+* from the same injection at 1 kHz, where the gate side draws no current. The
+* injections are 1 nA. With 1 A, operating points that followed an AC sweep
+* were lost at -40 C.
 Ib1p    xmod.xint1.s1n              xmod.xint1.xcore.xota_inp   dc 0 ac 0
 Ib1n    xmod.xint1.s1p              xmod.xint1.xcore.xota_inn   dc 0 ac 0
 Ib2p    xmod.xint2.s2n              xmod.xint2.xota.inp         dc 0 ac 0
@@ -208,9 +209,8 @@ let tprev = ttake[1] - 195.3125e-9
 * ------------------------------------------------------------------------------
 * Clocked run
 * ------------------------------------------------------------------------------
-* Levels are taken 2 ns before the end of each phase of the twelfth clock
-* (4 ns late, as the clock),
-* and their change over that clock is printed as level_drift_mv.
+* Levels are taken 2 ns before the end of each phase of the last clock, and
+* their change over that clock is printed as level_drift_mv.
 let tstop = ttake[1] + 1e-9
 save v(xmod.xint1.s1p) v(xmod.xint1.s1n) v(xmod.xint2.s2p) v(xmod.xint2.s2n)
 + v(xmod.xint2.m2p) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(xmod.vocm)
@@ -265,8 +265,9 @@ foreach nd $probe
   set ix = "$&tmp"
 end
 
-set phase = 1
-repeat 2
+* Phase 2 goes first, so that its operating point follows the end of the
+* clocked run, which is a phase-2 state.
+foreach phase 2 1
   setplot const
   if $phase = 1
     let tk = ttake[0]
@@ -396,11 +397,11 @@ repeat 2
     set nb = $nna[$k]
 
     if $k <= 2
-      alter @{$vp}[acmag] = 0.5
-      alter @{$vn}[acmag] = 0.5
+      alter @{$vp}[acmag] = 0.5n
+      alter @{$vn}[acmag] = 0.5n
       alter @{$vn}[acphase] = 180
     else
-      alter @{$vp}[acmag] = 1
+      alter @{$vp}[acmag] = 1n
     end
     ac dec 20 1k 10g
     set pv = $curplot
@@ -408,11 +409,11 @@ repeat 2
     if $k <= 2
       alter @{$vn}[acmag] = 0
       alter @{$vn}[acphase] = 0
-      alter @{$ip}[acmag] = 0.5
-      alter @{$in}[acmag] = 0.5
+      alter @{$ip}[acmag] = 0.5n
+      alter @{$in}[acmag] = 0.5n
       alter @{$in}[acphase] = 180
     else
-      alter @{$ip}[acmag] = 1
+      alter @{$ip}[acmag] = 1n
     end
     ac dec 20 1k 10g
     alter @{$ip}[acmag] = 0
@@ -425,19 +426,19 @@ repeat 2
       set xn = $non[$k]
       let vad = {$pv}.v({$na}) - {$pv}.v({$la})
       let vbd = {$pv}.v({$nb}) - {$pv}.v({$lb})
-      let rbrk = real(vbd[0] - vad[0])
-      let tv = -vad/(vad + rbrk)
+      let rbrk = real(vbd[0] - vad[0])/1e-9
+      let tv = -vad/(vad + rbrk*1e-9)
       let iy = (v({$na}) - v({$la}) - v({$nb}) + v({$lb}))/rbrk
       let gain = ({$pv}.v({$xp}) - {$pv}.v({$xn}))/vbd
       let gaindb = 20*log10(mag(gain[0]))
     else
       let vad = {$pv}.v({$na})
       let vbd = {$pv}.v({$nb})
-      let rbrk = real(vbd[0] - vad[0])
-      let tv = -vad/(vad + rbrk)
+      let rbrk = real(vbd[0] - vad[0])/1e-9
+      let tv = -vad/(vad + rbrk*1e-9)
       let iy = (v({$na}) - v({$nb}))/rbrk
     end
-    let ti = (1 - iy)/iy
+    let ti = (1e-9 - iy)/iy
     let tl = (tv*ti - 1)/(tv + ti + 2)
 
     * The sign is judged at the crossover, the last falling one, where a loop
@@ -519,8 +520,6 @@ repeat 2
     let tmp = $k + 1
     set k = "$&tmp"
   end
-  let tmp = $phase + 1
-  set phase = "$&tmp"
 end
 
 let op_tran_delta_mv = worst*1e3

@@ -73,7 +73,9 @@ Xdac  v vb p2 vrefp vrefn l1p l1n l2p l2n bs dvdd 0 refdac
 
 * Default tolerances: reltol 1e-4, abstol 1e-11 and vntol 1e-5 gave the same
 * offsets within 1 uV at tt (mismatch sample 2) for 1.6 times the CPU.
-.option method=gear rshunt=1e10
+* noopiter: the operating point starts from gmin stepping. Plain Newton from
+* 0 V, then gmin and source stepping, lost it at ss_cold (-40 C, 1.08 V).
+.option method=gear rshunt=1e10 noopiter
 .control
 set wr_singlescale
 set wr_vecnames

@@ -103,7 +103,20 @@ supply and temperature cases of each corner are given below.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-FIGURES
+| OTA phase margin | 60 deg min | 70.8 deg | 73.0 deg | 68.7 deg |
+| CMFB phase margin | 45 deg min | 94.4 deg | 92.9 deg | 95.1 deg |
+| OTA1 crossover | 25 MHz min | 30.1 MHz | 26.8 MHz | 34.1 MHz |
+| OTA2 crossover | 15 MHz min | 20.4 MHz | 18.2 MHz | 23.1 MHz |
+| OTA1 DC gain | 66 dB min | 67.2 dB | 68.0 dB | 66.3 dB |
+| OTA1 output common mode | 10 mV max | 5.7 mV | 7.0 mV | 5.1 mV |
+| OTA2 output common mode | 10 mV max | 6.7 mV | 5.9 mV | 7.5 mV |
+
+The tt column leaves out -40 C at 1.32 V, whose run is lost (entry 12). At
+tt, 27 C and 1.2 V the analog supply draws 321 uA against 232 uA before, so
+the modulator's 0.29 mW rises to about 0.40 mW, over the 0.38 mW budget and
+within the 0.6 mW limit. Half-gain output swings at ss, -40 C and 1.08 V moved
+from -0.321/+0.333 V to -0.303/+0.340 V (OTA1) and from -0.413/+0.419 V to
+-0.401/+0.413 V (OTA2) in a DC sweep of the OTAs alone.
 
 ## 7. OTA2 output common mode low
 
@@ -118,7 +131,8 @@ Fix: the output CMFB now refers to vp2, the gate of four XM6 fingers in a
 diode that carries what one XM5 finger sinks at vr1. The loads and the driver
 share one replica, and only the replica's own drain voltages remain as an
 error. OTA1 got the same reference (vp1, with a cascoded NMOS copy) when its
-second stage stopped matching XMpd.
+second stage stopped matching XMpd. The outputs now sit 1 to 8 mV above
+VOCM at the end of either phase (table in entry 6).
 
 ## 8. Repeated time points in ngspice output
 
@@ -150,25 +164,27 @@ steady state, with offsets that put reference and target on the clocked
 run's levels. Every common-mode loop is closed at DC as it is in the circuit,
 the bisection is gone, and a run takes 27 operating points instead of about
 110. A gain of 30 in these ties sent every operating point to the slow
-transient fallback.
+transient fallback. Under the fault every stability run now finishes and
+prints a CMFB margin of 0 deg.
 
-The comparator latch is bistable in every held operating point, and its
-StrongARM also in phase 1, where OTA2's outputs are balanced. An
-operating-point guess on the latch was forgotten by gmin stepping, and the
-latch converged half way at ss_cold or lost the operating point at -40 C and
-1.08 V. A guess that put the StrongARM outputs low fought their phase-2
-precharge and lost the first operating point at -40 C and 1.32 V. Both are
-now tied at DC like the sense nodes, v high and vb low in every held
-operating point and the StrongARM outputs to the matching state in phase 1
-only. The first operating point was also lost with a relative tolerance of
-1e-3 for the clocked run, so the whole deck keeps 1e-4.
+At -40 C the operating points of the modulator still need source stepping,
+and four more causes of lost operating points were found and removed, listed
+in the table below.
 
-At ss_cold, -40 C and 1.08 V the phase-2 operating points of the AC sweeps
-were still lost with rshunt=1e10 (100 pS on every node) and found with
-rshunt=1e11, the shunt that the clocked benches fall back to at ss_cold. At
-1.32 V the clocked run then stopped at 1.5 ns, where the DC ties open during
-the first phase-1 edge, so the first clock edge now waits 4 ns. Under the
-fault every stability run now finishes and prints a CMFB margin of 0 deg.
+| Seen at | Cause | Fix |
+|---|---|---|
+| ss_cold, -40 C, 1.08 V | the comparator latch, bistable in every held phase, settled half way or not at all, and a .nodeset guess is forgotten by gmin stepping | v and vb tied high and low at DC, the StrongARM outputs to the matching state in phase 1 |
+| ss_cold, -40 C, 1.32 V | a guess that put the StrongARM outputs low fought their phase-2 precharge | no guess on them |
+| tt, -40 C, 1.32 V | source stepping scaled the switch controls of the DC ties, which opened half way through its ramp | behavioural switch controls, which it leaves alone |
+| ss_cold, -40 C, 1.32 V | the ties opened during the first phase-1 edge and the clocked run stopped at 1.5 ns | first clock edge 4 ns later |
+
+The first operating point at ss_cold was also lost with a relative tolerance
+of 1e-3 for the clocked run, so the whole deck keeps 1e-4, and the option
+line sets rshunt=1e11, the shunt that the clocked benches fall back to at
+ss_cold, under which the ss_cold operating points converged where 1e10 lost
+some. The phase-2 loops are measured first, so that their operating point
+follows the end of the clocked run, and the loop injections are 1 nA instead
+of 1 A.
 
 ## 10. Time step collapse again with the core extracted
 
@@ -341,3 +357,14 @@ following errors, in percent.
 | -40 C, 1.32 V | 0.0181 | 0.0181    | 0.0161    | 0.0117     | 0.0164     | 0.0101    | 0.0118    |
 | 85 C, 1.08 V  | 0.0665 | 0.0478    | 0.0477    | 0.0569     | 0.0665     | 0.0506    | 0.0498    |
 | 85 C, 1.32 V  | 0.0392 | 0.0355    | 0.0386    | 0.0288     | 0.0392     | 0.0288    | 0.0332    |
+
+## 16. Operating points lost at tt, -40 C and 1.32 V (open)
+
+With rshunt=1e11 the stability run at tt, -40 C and 1.32 V loses its
+phase-2 operating point: gmin stepping, source stepping and the transient
+fallback all fail, and every later sweep of the run fails the same way. With
+rshunt=1e10 that run passed in an earlier form of the deck, and in this form
+the first operating point at ss_cold, -40 C and 1.32 V was lost instead. No
+single option set has yet given all twelve runs. The next step is to find which node's Newton step diverges at that
+operating point, since the kit's OSDI models have no voltage limiting.
+
