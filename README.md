@@ -56,71 +56,20 @@ The top-level ports are given below.
 | trim5 to trim0 | input | trim code, offset binary |
 | bs | output | bitstream, valid in phase 2 |
 
-## 2. Results
+## 2. Layout
 
-All figures below come from the schematic (transistors with estimated wire
-loads, nothing drawn or extracted yet), from the sign-off run that .ci/run made
-on a clean clone on 2026-12-24. In that run the tt modulator measurement
-stopped on repeated time points in the ngspice output (doc/failures.md, entry
-8); its figures here were read again from the same run's waveforms with the
-fixed reader. Every corner's figures are in the run's table
-(build/signoff/bhiloop/spec/table.md), which CI prints.
+The core of integrator 1 (OTA1, its plate switches, Cs1 and Ci1) is drawn by
+layout/int1core.py with the kit's PCells and explicit wires. The 40 capacitor
+units of 0.5 pF sit in one common-centroid array with a ring of 30 dummies,
+the input pair and its loads are common-centroid and mirrored, and the
+left-plate, input and clock wiring is kept off the summing nodes by grounded
+lines (doc/failures.md, entries 11 and 15). `make layout` draws it and runs
+signoff/int1core.toml: the kit's DRC, LVS, capacitance extraction, a transfer
+bench on the extraction, and the project's own checks of LU.b and the
+wide-metal spacing (layout/rules.py). Every bench of signoff/bhiloop.toml that
+holds the core simulates its extraction, with the fingers that Magic splits
+joined again by layout/merge_fingers.py (`make extracted`).
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| dc_mean_error, +-0.4 of the reference | 1.0 % FS | 0.080 % | 0.076 % | 0.081 % | modulator |
-| analog_power, avdd and dvdd | 0.6 mW | 0.293 mW | 0.225 mW | 0.373 mW | modulator (limit at tt) |
-| charge_transfer_error, worst of -40/85 C and 1.08/1.32 V | 0.5 % | 0.068 % | 0.073 % | 0.056 % | integrator |
-| ota_phase_margin, worst network and supply | 60 deg | 65.8 deg | 67.4 deg | 64.1 deg | stability |
-| cmfb_phase_margin, worst loop | 45 deg | 95.9 deg | 95.0 deg | 96.0 deg | stability |
-| offset_untrimmed, worst of 8 samples | 15 mV | 1.73 mV | 1.68 mV | 1.81 mV | trim |
-| offset_trimmed, worst of 8 samples | 0.5 mV | 0.22 mV | 0.34 mV | 0.19 mV | trim |
-| startup_cm_error, worst OTA | 20 mV | 8.3 mV | 5.4 mV | 16.5 mV | startup |
-| startup_bias_error | 2 % | 0.0004 % | 0.0004 % | 0.0004 % | startup |
+![Integrator 1 core](doc/plots/int1core_layout.png)
 
-The modulator bench also prints the clock by which both CMFB loops are within
-1 mV (23, 27 and 25 at tt, ss_cold and ff_hot, against the 40-clock start-up
-window), the summing-node common modes (0.30 V at integrator 1, 0.32 to
-0.33 V at integrator 2) and the overlap of the two DAC drives after the first
-decision (0 ns). The trim bench prints the step per code (0.474 to 0.478 mV
-at tt against 0.476 mV). The model rows (sndr_peak, model_agreement) and the
-trim logic rows have no bench yet.
-
-The CPU time of each bench at one corner, one thread per ngspice run, is given
-below. A run that ngspice stops with 'timestep too small' is repeated (see
-doc/failures.md, entry 4), which can triple a bench's time.
-
-| Bench | Runs per corner | CPU per run |
-|---|---|---|
-| modulator (`make typ`) | 2 of 300 clocks, side by side | about 15 min at a relative tolerance of 1e-3, 30 min at 1e-4 |
-| startup | 1 of 256 clocks | about 15 to 30 min |
-| integrator | 4 of 26 clocks | about 1.5 min |
-| trim | 8 samples of 3 runs of 18 clocks | about 1 min a run |
-| stability | 4 | about 1 min |
-| clockgen, comparator, refdac | 1 each | under 10 s |
-
-`make typ` takes about 15 to 30 minutes of wall time, over the 6-minute aim.
-
-## 3. Use
-
-The project needs ngspice, Python 3 with numpy, scipy and pytest, and the
-sign-off command `signoff`, which is installed on the build machine and runs
-every bench at every corner. Only a last line reading SIGNOFF PASS is signed
-off; SIGNOFF OPEN means that what failed is all in signoff/pending.
-
-```
-make typ      # whole modulator at typical, 300 clocks at +0.4 and -0.4, sinc3 of 64
-make test     # measurement code tests (pytest); .ci/run calls this
-```
-
-Other targets: `make tables` (gm/ID, threshold and switch tables into
-build/tables), `make corners` (every bench at every corner), `make mc` (trim
-bench with 8 mismatch samples at each corner), `make signoff` (the whole
-sign-off). `make model` and `make layout` are not built yet and fail.
-
-## 4. Status
-
-Items not met or not built yet are listed in signoff/pending, which CI
-prints. The trim controller is not built yet, so the trim bench computes the
-code from the offsets at codes 32 and 0 and checks it with a third charge step,
-and says so in its output.
+RESULTS

@@ -358,13 +358,19 @@ following errors, in percent.
 | 85 C, 1.08 V  | 0.0665 | 0.0478    | 0.0477    | 0.0569     | 0.0665     | 0.0506    | 0.0498    |
 | 85 C, 1.32 V  | 0.0392 | 0.0355    | 0.0386    | 0.0288     | 0.0392     | 0.0288    | 0.0332    |
 
-## 16. Operating points lost at tt, -40 C and 1.32 V (open)
+## 16. Operating points lost at tt, -40 C and 1.32 V
 
-With rshunt=1e11 the stability run at tt, -40 C and 1.32 V loses its
-phase-2 operating point: gmin stepping, source stepping and the transient
-fallback all fail, and every later sweep of the run fails the same way. With
-rshunt=1e10 that run passed in an earlier form of the deck, and in this form
-the first operating point at ss_cold, -40 C and 1.32 V was lost instead. No
-single option set has yet given all twelve runs. The next step is to find which node's Newton step diverges at that
-operating point, since the kit's OSDI models have no voltage limiting.
+With rshunt=1e11 the stability run at tt, -40 C and 1.32 V lost its phase-2
+operating point: gmin stepping, source stepping and the transient fallback
+all failed, and every later sweep of the run failed the same way. With
+rshunt=1e10 the first operating point at ss_cold, -40 C and 1.32 V was lost
+instead. The whole modulator lost its operating point the same way at
+ss_cold (DC at -0.4 and -0.8 of the reference) once OTA1 and OTA2 were
+resized. In each case plain Newton from 0 V had diverged first, and gmin and
+source stepping started from what it left.
 
+Fix: noopiter in every deck that starts from an operating point (modulator,
+startup, integrator, trim, stability, clock generator), so the operating
+point starts from gmin stepping. The stability runs at both cases above and
+the modulator's operating points at +-0.4 at all three corners then
+converged, with rshunt=1e10 in every deck.
