@@ -34,9 +34,15 @@ def at(wave, time, instants):
 
 
 def settle_clock(common_mode):
-    """First clock after which the common mode stays within the band of its final value."""
-    final = np.mean(common_mode[-40:])
-    outside = np.nonzero(np.abs(common_mode - final) > CMFB_BAND_V)[0]
+    """First clock after which the common mode stays within 1 mV of its steady range.
+
+    The steady range is the lowest to highest value over the last 100 clocks,
+    because at a large DC input the common mode moves with the differential
+    swing by a millivolt or two from clock to clock after start-up.
+    """
+    steady = common_mode[-100:]
+    low, high = np.min(steady) - CMFB_BAND_V, np.max(steady) + CMFB_BAND_V
+    outside = np.nonzero((common_mode < low) | (common_mode > high))[0]
     return 0 if outside.size == 0 else int(outside[-1]) + 1
 
 
@@ -80,6 +86,7 @@ def run_figures(path, u):
         "mean": float(np.mean(outputs)), "outputs": len(outputs), "first_window": int(starts[0]),
         "error": error, "power": power,
         "settle": max(settle_clock(common["x1"][0]), settle_clock(common["x2"][0])),
+        "ripple": 1e3 * max(float(np.ptp(common[name][0][-100:])) for name in ("x1", "x2")),
         "s1_ph1": float(np.mean(common["s1"][0][settled])), "s1_ph2": float(np.mean(common["s1"][1][settled])),
         "s2_ph1": float(np.mean(common["s2"][0][settled])), "s2_ph2": float(np.mean(common["s2"][1][settled])),
         "overlap": overlap_ns(time, waves["v(xdut.xdac.dp)"], waves["v(xdut.xdac.dn)"], supply / 2),
@@ -101,6 +108,7 @@ def report(folder, level=0.4):
     print(f"first_window_clock = {runs[level]['first_window']}")
     print(f"power_mw = {1e3 * power:.4f}")
     print(f"cmfb_settle_clock = {settle}")
+    print(f"output_cm_ripple_mv = {max(runs[u]['ripple'] for u in runs):.3f}")
     for name in ("s1_ph1", "s1_ph2", "s2_ph1", "s2_ph2"):
         print(f"{name}_cm_v = {np.mean([runs[u][name] for u in runs]):.4f}")
     print(f"drive_overlap_ns = {max(runs[u]['overlap'] for u in runs):.4f}")

@@ -202,8 +202,8 @@ let ota1_dc_gain_db = 1000
 let ota2_dc_gain_db = 1000
 let ota1_ugf_mhz = 1e6
 let ota2_ugf_mhz = 1e6
-let ttake[0] = 12*195.3125e-9 + 195.3125e-9/2 + 2e-9
-let ttake[1] = 13*195.3125e-9 + 2e-9
+let ttake[0] = 16*195.3125e-9 + 195.3125e-9/2 + 2e-9
+let ttake[1] = 17*195.3125e-9 + 2e-9
 let tprev = ttake[1] - 195.3125e-9
 
 * ------------------------------------------------------------------------------

@@ -189,7 +189,7 @@ and the run that now covers it.
        and held the summing nodes at 0.30 V where the loop sits at 0.32 to
        0.37 V.
      - serious
-     - The bench runs the whole modulator for 12 clocks at zero input, then
+     - The bench runs the whole modulator for 16 clocks at zero input, then
        holds each phase at the levels the clocked run reached. Loads come
        from the cells, the drawn core's from its extraction. The differential
        loops break at 50 ohm gate resistors in each OTA.

@@ -283,7 +283,7 @@ where the loop sits at 0.32 to 0.37 V at integrator 2. At ff_hot this
 overstated OTA1's phase margin by about 2.5 deg of its 4.1 deg.
 
 Fix: the testbench runs the modulator itself (the bhiloop cell with both
-integrators, comparator, DAC, clock generator, bias and ladder) for 12 clocks
+integrators, comparator, DAC, clock generator, bias and ladder) for 16 clocks
 at zero input, then holds each phase and measures every loop at the levels
 that the clocked run reached. Loads and levels follow the cells, and a drawn
 int1core reaches the testbench through integrator1. The differential loops
