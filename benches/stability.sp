@@ -38,12 +38,15 @@ Vtrim0  trim0   0  0
 Vclk    clk_s   0  dc 0 pulse(0 {vdd} {tdel} 1n 1n {tclk/2 - 1n} {tclk})
 Rclk    clk_s   clk 100
 
-* Two isolated pulses put breakpoints 1.5 to 7.4 ns after every clock edge, so
-* each internal phase edge starts with a small step. This keeps Newton out of
-* the comparator latch divergence that otherwise ends a clocked run.
+* Three isolated pulses put breakpoints 1.5 to 7.4 ns after every clock edge,
+* as benches/edge_steps.inc does for the other clocked decks, so each internal
+* phase edge starts with a small step. This keeps Newton out of the comparator
+* latch divergence that otherwise ends a clocked run.
 Vbka    bka     0  pulse(0 1 {tdel + 1.5n} 0.7n 0.7n 0.7n {tclk/2})
 Rbka    bka     0  1meg
-Vbkb    bkb     0  pulse(0 1 {tdel + 5.0n} 0.8n 0.8n 0.8n {tclk/2})
+Vbkc    bkc     0  pulse(0 1 {tdel + 4.0n} 0.4n 0.4n 0.4n {tclk/2})
+Rbkc    bkc     0  1meg
+Vbkb    bkb     0  pulse(0 1 {tdel + 5.6n} 0.6n 0.6n 0.6n {tclk/2})
 Rbkb    bkb     0  1meg
 
 Xmod avdd dvdd 0 vinp vinn vrefp vrefn ibias clk cal
@@ -202,15 +205,19 @@ let ota1_dc_gain_db = 1000
 let ota2_dc_gain_db = 1000
 let ota1_ugf_mhz = 1e6
 let ota2_ugf_mhz = 1e6
-let ttake[0] = 16*195.3125e-9 + 195.3125e-9/2 + 2e-9
-let ttake[1] = 17*195.3125e-9 + 2e-9
-let tprev = ttake[1] - 195.3125e-9
+let ttake[0] = 20*195.3125e-9 + 195.3125e-9/2 + 2e-9
+let ttake[1] = 21*195.3125e-9 + 2e-9
+let tprev = ttake[1] - 4*195.3125e-9
 
 * ------------------------------------------------------------------------------
 * Clocked run
 * ------------------------------------------------------------------------------
 * Levels are taken 2 ns before the end of each phase of the last clock, and
-* their change over that clock is printed as level_drift_mv.
+* their change since the same instant four clocks earlier is printed as
+* level_drift_mv. At zero input the bitstream repeats every four clocks
+* (x1 differential +125, 0, -125, 0 mV) and the common modes follow that
+* pattern by 1 to 2 mV, so a one-clock change reads the pattern, not the
+* settling (Design failures, section 17).
 let tstop = ttake[1] + 1e-9
 save v(xmod.xint1.s1p) v(xmod.xint1.s1n) v(xmod.xint2.s2p) v(xmod.xint2.s2n)
 + v(xmod.xint2.m2p) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(xmod.vocm)
@@ -252,7 +259,8 @@ set non   = ( xmod.x1n xmod.x2n )
 * clocked levels in the order spos sneg cnodes cpos cneg, m2p, VOCM, crefs, ctgts
 set probe = ( $spos $sneg $cnodes $cpos $cneg xmod.xint2.m2p xmod.vocm $crefs $ctgts )
 
-* settling check, the phase-2 levels one clock earlier
+* settling check, the phase-2 levels four clocks earlier, one period of the
+* zero-input bit pattern
 setplot const
 let lvp = vector(26)
 setplot $tranplot

@@ -41,7 +41,7 @@ XM5b    n5b   o1b   vss   vss   sg13_lv_nmos w=30u   l=0.3u ng=60
 * nmos tt L=0.18u and L=0.25u tables
 XM5ca   outp  vcn   n5a   vss   sg13_lv_nmos w=15u   l=0.2u ng=30
 XM5cb   outn  vcn   n5b   vss   sg13_lv_nmos w=15u   l=0.2u ng=30
-* same finger density as XMpd, so cm2g near ib gives 60 uA
+* same finger density as XMr6, so cm2g near vp1 gives the 90 uA of XM5
 XM6a    outp  cm2g  avdd  avdd  sg13_lv_pmos w=36u   l=0.5u ng=60
 XM6b    outn  cm2g  avdd  avdd  sg13_lv_pmos w=36u   l=0.5u ng=60
 

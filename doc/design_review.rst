@@ -159,9 +159,9 @@ and the run that now covers it.
      - serious
      - The collapse was traced to Newton divergence in the comparator latch
        when one long step crosses an internal phase edge, with no voltage
-       limiting in the kit's OSDI models. Two bench sources that drive
-       nothing put breakpoints on the clock generator's edges
-       (``benches/edge_steps.inc``). Every deck carries one option set and a
+       limiting in the kit's OSDI models. Three bench sources that drive
+       nothing put breakpoints 0.4 to 0.7 ns apart over the clock
+       generator's edges (``benches/edge_steps.inc``). Every deck carries one option set and a
        collapse fails its bench; the repeat is gone.
      - every clocked bench at every corner in the sign-off run, none
        repeated.
@@ -189,7 +189,7 @@ and the run that now covers it.
        and held the summing nodes at 0.30 V where the loop sits at 0.32 to
        0.37 V.
      - serious
-     - The bench runs the whole modulator for 16 clocks at zero input, then
+     - The bench runs the whole modulator for 20 clocks at zero input, then
        holds each phase at the levels the clocked run reached. Loads come
        from the cells, the drawn core's from its extraction. The differential
        loops break at 50 ohm gate resistors in each OTA.
@@ -200,8 +200,9 @@ and the run that now covers it.
        summing-node common modes printed with no limit.
      - serious
      - Each is a row of the project's own in ``signoff/bhiloop.toml``.
-     - rows cmfb_settle_clock, drive_overlap, s1_common_mode_ph1/ph2,
-       s2_common_mode_ph1/ph2 and the stability bench's own rows.
+     - rows cmfb_settle_clock, output_cm_ripple, drive_overlap,
+       s1_common_mode_ph1/ph2, s2_common_mode_ph1/ph2 and the stability
+       bench's own rows.
    * - C6
      - Under the planted CMFB swap one stability run lost its operating
        point, so the fault was a listed miss.

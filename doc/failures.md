@@ -66,7 +66,8 @@ Fix: two bench sources that drive nothing (benches/edge_steps.inc) put
 breakpoints 1.5 to 7.4 ns after every clk edge, so each internal phase edge
 starts with a short step. The repeats and sim_repeats are gone. Every deck
 carries one option set, and a collapsed run fails its bench. The sources
-must move with the clock generator's delays.
+must move with the clock generator's delays. A third source closed a gap in
+them later (section 18).
 
 ## 5. Comparator hysteresis from the latch
 
@@ -179,10 +180,10 @@ in the table below.
 | ss_cold, -40 C, 1.32 V | the ties opened during the first phase-1 edge and the clocked run stopped at 1.5 ns | first clock edge 4 ns later |
 
 The first operating point at ss_cold was also lost with a relative tolerance
-of 1e-3 for the clocked run, so the whole deck keeps 1e-4, and the option
-line sets rshunt=1e11, the shunt that the clocked benches fall back to at
-ss_cold, under which the ss_cold operating points converged where 1e10 lost
-some. The phase-2 loops are measured first, so that their operating point
+of 1e-3 for the clocked run, so the whole deck keeps 1e-4. The option line
+then set rshunt=1e11, under which the ss_cold operating points converged
+where 1e10 lost some; entry 16 replaced it with rshunt=1e10 and noopiter,
+which every deck now has. The phase-2 loops are measured first, so that their operating point
 follows the end of the clocked run, and the loop injections are 1 nA instead
 of 1 A.
 
@@ -283,7 +284,7 @@ where the loop sits at 0.32 to 0.37 V at integrator 2. At ff_hot this
 overstated OTA1's phase margin by about 2.5 deg of its 4.1 deg.
 
 Fix: the testbench runs the modulator itself (the bhiloop cell with both
-integrators, comparator, DAC, clock generator, bias and ladder) for 16 clocks
+integrators, comparator, DAC, clock generator, bias and ladder) for 20 clocks
 at zero input, then holds each phase and measures every loop at the levels
 that the clocked run reached. Loads and levels follow the cells, and a drawn
 int1core reaches the testbench through integrator1. The differential loops
@@ -374,3 +375,51 @@ startup, integrator, trim, stability, clock generator), so the operating
 point starts from gmin stepping. The stability runs at both cases above and
 the modulator's operating points at +-0.4 at all three corners then
 converged, with rshunt=1e10 in every deck.
+
+## 17. Settling figures that read the loop's common-mode pattern
+
+Two figures that show that the loop has settled read the common-mode pattern
+that the conversion itself makes.
+
+- cmfb_settle_clock was the last clock at which either OTA output common mode
+  lay more than 1 mV from its mean over the last 40 clocks. In the clean-clone
+  CI run of commit 5e0aa8e it read 248 to 296 of 300 clocks at +-0.4 of the
+  reference: at a large DC input the x1 and x2 common modes move with the
+  differential swing by about 2 mV from clock to clock
+  (output_cm_ripple_mv 2.1 to 2.3 in the clean-clone CI run of commit
+  8b1642c), so no 1 mV band around one mean holds them.
+- stability_settling compared the phase-2 levels of the stability testbench's
+  clocked run one clock apart, and read 1.0 to 1.56 mV at 7 of its 12
+  conditions in the clean-clone CI run of commit 8b1642c (worst ff_hot,
+  -40 C, 1.08 V). A 40-clock run at that condition showed the zero-input
+  bitstream repeating every four clocks (x1 differential +125, 0, -124,
+  0 mV) and the x1 common mode, held on m2p in phase 2, following it by
+  1.5 mV, with every margin within 0.01 deg of the 16-clock run's.
+
+Fix: cmfb_settle_clock is read against the range of each common mode over the
+last 100 clocks, widened by 1 mV (22 to 26 in the run of 8b1642c), and that
+range is a row of its own, output_cm_ripple (at most 5 mV). The stability
+testbench compares each level with the same instant four clocks earlier, one
+period of the zero-input pattern. That showed real settling left at ss_cold,
+-40 C, 1.32 V: 1.33 mV after 16 clocks, where integrator 2's summing-node
+common mode rose from 317 to 323 mV by clock 24 and m2p with it. The clocked
+run now lasts 20 clocks, and the figure reads 0.26 to 0.50 mV at ss_cold,
+tt and ff_hot at -40 C (signoff sim of the stability bench at those
+conditions, core extracted).
+
+## 18. Time step collapse at ff_hot with the DC input at -0.8
+
+The modulator run at ff_hot with the DC input at -0.8 of the reference
+(modulator_fs08, review R10) stopped with 'timestep too small' at 6.645 us,
+clock 34, and the same deck stopped at the same instant when run again. The
+last accepted point lay 4.71 ns after the clk edge and the next step of about
+0.3 ns crossed the rising edges of p1e and p1 (4.96 and 4.98 ns), with the
+comparator deciding 0.3 ns later. The breakpoints of section 4 left a gap from
+3.6 to 5.0 ns after each edge, and at ff_hot the phase-1 edges fall inside it.
+
+Fix: a third source that drives nothing puts breakpoints at 4.0, 4.4, 4.8
+and 5.2 ns, and the last source starts at 5.6 ns, so the breakpoints lie 0.4
+to 0.7 ns apart from 1.5 to 7.4 ns. The same deck then ran past the failing
+instant to 8 us, at 334 time points a clock against 289 (clocks 10 to 33)
+and about 9% more CPU a clock. The stability testbench, which has its own copy
+of these sources, got the same change.
