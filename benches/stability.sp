@@ -38,16 +38,21 @@ Vtrim0  trim0   0  0
 Vclk    clk_s   0  dc 0 pulse(0 {vdd} {tdel} 1n 1n {tclk/2 - 1n} {tclk})
 Rclk    clk_s   clk 100
 
-* Three isolated pulses put breakpoints 1.5 to 7.4 ns after every clock edge,
-* as benches/edge_steps.inc does for the other clocked decks, so each internal
-* phase edge starts with a small step. This keeps Newton out of the comparator
-* latch divergence that otherwise ends a clocked run.
-Vbka    bka     0  pulse(0 1 {tdel + 1.5n} 0.7n 0.7n 0.7n {tclk/2})
+* Five isolated pulses put a breakpoint every 0.35 ns from 0.7 to 7.35 ns
+* after every clock edge, as benches/edge_steps.inc does for the other
+* clocked decks, so each internal phase edge is crossed in short steps. This
+* keeps Newton out of the comparator latch divergence that otherwise ends a
+* clocked run.
+Vbka    bka     0  pulse(0 1 {tdel + 0.7n} 0.35n 0.35n 0.35n {tclk/2})
 Rbka    bka     0  1meg
-Vbkc    bkc     0  pulse(0 1 {tdel + 4.0n} 0.4n 0.4n 0.4n {tclk/2})
-Rbkc    bkc     0  1meg
-Vbkb    bkb     0  pulse(0 1 {tdel + 5.6n} 0.6n 0.6n 0.6n {tclk/2})
+Vbkb    bkb     0  pulse(0 1 {tdel + 2.1n} 0.35n 0.35n 0.35n {tclk/2})
 Rbkb    bkb     0  1meg
+Vbkc    bkc     0  pulse(0 1 {tdel + 3.5n} 0.35n 0.35n 0.35n {tclk/2})
+Rbkc    bkc     0  1meg
+Vbkd    bkd     0  pulse(0 1 {tdel + 4.9n} 0.35n 0.35n 0.35n {tclk/2})
+Rbkd    bkd     0  1meg
+Vbke    bke     0  pulse(0 1 {tdel + 6.3n} 0.35n 0.35n 0.35n {tclk/2})
+Rbke    bke     0  1meg
 
 Xmod avdd dvdd 0 vinp vinn vrefp vrefn ibias clk cal
 + trim5 trim4 trim3 trim2 trim1 trim0 bs bhiloop

@@ -159,9 +159,9 @@ and the run that now covers it.
      - serious
      - The collapse was traced to Newton divergence in the comparator latch
        when one long step crosses an internal phase edge, with no voltage
-       limiting in the kit's OSDI models. Three bench sources that drive
-       nothing put breakpoints 0.4 to 0.7 ns apart over the clock
-       generator's edges (``benches/edge_steps.inc``). Every deck carries one option set and a
+       limiting in the kit's OSDI models. Five bench sources that drive
+       nothing put a breakpoint every 0.35 ns over the clock generator's
+       edges (``benches/edge_steps.inc``). Every deck carries one option set and a
        collapse fails its bench; the repeat is gone.
      - every clocked bench at every corner in the sign-off run, none
        repeated.

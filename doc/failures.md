@@ -66,7 +66,7 @@ Fix: two bench sources that drive nothing (benches/edge_steps.inc) put
 breakpoints 1.5 to 7.4 ns after every clk edge, so each internal phase edge
 starts with a short step. The repeats and sim_repeats are gone. Every deck
 carries one option set, and a collapsed run fails its bench. The sources
-must move with the clock generator's delays. A third source closed a gap in
+must move with the clock generator's delays. Five sources, 0.35 ns apart, replaced
 them later (section 18).
 
 ## 5. Comparator hysteresis from the latch
@@ -405,9 +405,10 @@ period of the zero-input pattern. That showed real settling left at ss_cold,
 common mode rose from 317 to 323 mV by clock 24 and m2p with it. The clocked
 run now lasts 20 clocks, and the figure reads 0.26 to 0.50 mV at ss_cold,
 tt and ff_hot at -40 C (signoff sim of the stability bench at those
-conditions, core extracted).
+conditions, core extracted, with the breakpoints of section 4) and 0.27 to
+0.56 mV at the crossed corners (doc/crossings.md).
 
-## 18. Time step collapse at ff_hot with the DC input at -0.8
+## 18. Time step collapses at ff between the edge breakpoints
 
 The modulator run at ff_hot with the DC input at -0.8 of the reference
 (modulator_fs08, review R10) stopped with 'timestep too small' at 6.645 us,
@@ -417,9 +418,17 @@ last accepted point lay 4.71 ns after the clk edge and the next step of about
 comparator deciding 0.3 ns later. The breakpoints of section 4 left a gap from
 3.6 to 5.0 ns after each edge, and at ff_hot the phase-1 edges fall inside it.
 
-Fix: a third source that drives nothing puts breakpoints at 4.0, 4.4, 4.8
-and 5.2 ns, and the last source starts at 5.6 ns, so the breakpoints lie 0.4
-to 0.7 ns apart from 1.5 to 7.4 ns. The same deck then ran past the failing
-instant to 8 us, at 334 time points a clock against 289 (clocks 10 to 33)
-and about 9% more CPU a clock. The stability testbench, which has its own copy
-of these sources, got the same change.
+A third source that filled that gap (breakpoints 0.4 to 0.7 ns apart from 1.5
+to 7.4 ns) carried the same deck past the failing instant, at 334 time points
+a clock against 289 (clocks 10 to 33). Run at the crossed corners, the
+integrator bench then stopped the same way at ff_slow_passives (ff, 85 C,
+1.32 V) at 3.615 us, 1.8 ns after a clk edge, where a step grown from the
+breakpoint at 1.5 ns crossed the falling p1 edge at about 2.0 ns.
+
+Fix: five sources that drive nothing put a breakpoint every 0.35 ns from 0.7
+to 7.35 ns after each clk edge, so no step inside the window where the clock
+generator and the comparator switch grows past about 0.2 ns. Both failing
+decks then ran through (the integrator deck to 3.75 us, the -0.8 deck to
+8 us), at 432 and 397 time points a clock against 374 and 334 before. The
+stability testbench, which has its own copy of these sources, got the same
+change.
