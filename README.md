@@ -81,12 +81,35 @@ holds integrator 1 simulates the extraction of its drawn core (capacitance
 only, fingers joined) with every other block from its schematic, and the
 source column says so; 'extracted' means the core alone, in its own
 configuration. All figures come from the clean-clone CI run of commit
-CIHASH on 2026-12-24 (build/signoff/bhiloop/spec/table.md and values.csv of
-that run).
+b69c0d7 on 2026-12-24 (build/signoff/bhiloop/spec/table.md and values.csv of
+that run); the run of 45c6cd7, whose circuits and benches are the same, gave
+the same figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-ROWS
+| dc_mean_error, +-0.4 of the reference | 1.0 % FS max | 0.0761 | 0.0806 | 0.0753 | schematic, core extracted | modulator |
+| analog_power, avdd and dvdd | 0.6 mW max (tt) | 0.395 | - | - | schematic, core extracted | modulator |
+| charge_transfer_error, worst of -40/85 C and 1.08/1.32 V | 0.5 % max (stretch 0.2) | 0.0665 | 0.0557 | 0.0818 | schematic, core extracted | integrator |
+| ota_phase_margin, worst network and condition | 60 deg min | 67.2 | 69.8 | 64.5 | schematic, core extracted | stability |
+| cmfb_phase_margin, worst loop and condition | 45 deg min | 93.9 | 91.1 | 95.3 | schematic, core extracted | stability |
+| offset_untrimmed, worst of 8 samples | 15 mV max | 3.82 | 3.82 | 3.76 | schematic, core extracted | trim |
+| offset_trimmed, worst of 8 samples | 0.5 mV max | 0.255 | 0.130 | 0.234 | schematic, core extracted | trim |
+| startup_cm_error, worst OTA | 20 mV max | 6.34 | 8.77 | 7.38 | schematic, core extracted | startup |
+| startup_bias_error | 2 % max | 0.0001 | 0.0001 | 0.0001 | schematic, core extracted | startup |
+| cmfb_settle_clock (own row, review R5) | clock 39 max | 24 | 22 | 26 | schematic, core extracted | modulator |
+| output_cm_ripple (own row) | 5 mV max | 2.20 | 2.11 | 2.10 | schematic, core extracted | modulator |
+| drive_overlap (own row, review N1) | 0 ns max | 0 | 0 | 0 | schematic, core extracted | modulator |
+| s1 common mode, phase 1 and 2 (own rows, review R2) | 0.25 to 0.35 V | 0.300 to 0.304 | 0.300 to 0.302 | 0.300 to 0.307 | schematic, core extracted | modulator |
+| s2 common mode, phase 1 and 2 (own rows, review R2) | 0.25 to 0.40 V | 0.315 to 0.318 | 0.314 | 0.314 to 0.324 | schematic, core extracted | modulator |
+| ota1_crossover (own row) | 25 MHz min | 28.7 | 25.9 | 32.3 | schematic, core extracted | stability |
+| ota2_crossover (own row) | 15 MHz min | 20.4 | 18.2 | 23.2 | schematic, core extracted | stability |
+| ota1_dc_gain (own row) | 66 dB min | 67.3 | 68.1 | 66.5 | schematic, core extracted | stability |
+| ota1 and ota2 output_cm_error (own rows) | 10 mV max | 7.22, 6.64 | 8.11, 5.68 | 7.05, 7.72 | schematic, core extracted | stability |
+| stability_held_levels (own row) | 3 mV max | 2.08 | 1.91 | 2.26 | schematic, core extracted | stability |
+| stability_settling (own row) | 1 mV max | 0.49 | 0.50 | 0.51 | schematic, core extracted | stability |
+| transfer_error of the drawn core, ideal phases (int1core) | 0.5 % max | 0.0262 | 0.0173 | 0.0393 | extracted | transfer |
+| area of the drawn core (int1core) | 62,000 um2 max | 60,383 | - | - | layout | bounding box in int1core |
+| LU.b tie distance and wide-metal spaces (int1core, own script) | 20 um, 0 | 4.96 um, 0 | - | - | layout | rules |
 
 Every corner's figures and the project's own rows are in the run's table,
 which CI prints. The model rows (sndr_peak, model_agreement) and the trim
@@ -97,41 +120,58 @@ says so in its output.
 
 The whole modulator at 0.8 of full scale (review R10, `make corners`, outside
 CI) gave the figures below, from `signoff sim crossings/bhiloop.toml
-modulator_fs08 --corner CORNER` on commit FSHASH, core extracted.
+modulator_fs08 --corner CORNER` core extracted. The tt and ss_cold runs were made on commit 0e84864 and the
+ff_hot run on 45c6cd7, after its first run stopped (Design failures, section
+18); the two commits differ in the breakpoints alone.
 
 | Corner | dc_error_pct at +-0.8 | x2_peak_v | power_mw |
 |---|---|---|---|
-FSROWS
+| tt | 0.1182 | 0.372 | 0.396 |
+| ss_cold | 0.1048 | 0.284 | 0.304 |
+| ff_hot | 0.1056 | 0.319 | 0.501 |
 
 The block benches at the crossed corners (`make crossings`, outside CI) are
-recorded in doc/crossings.md.
+recorded in Crossed corners, section 3.
 
 ## 4. CPU and run time
 
 The benches run one ngspice thread each, with one option set written in each
-deck. The CPU of one run of each bench at tt is given below, measured with
-/usr/bin/time around `signoff sim signoff/bhiloop.toml BENCH --corner tt` on
-commit CPUHASH with no other job on the machine except where noted.
+deck. The CPU of one run of each bench is given below, measured with
+/usr/bin/time around `signoff sim` (user time of all its ngspice runs,
+divided by their number) on the decks of commit 45c6cd7, with other
+simulations sharing the 8 cores as noted, which adds some CPU to each.
 
-| Bench | ngspice runs per corner in CI | CPU per run |
-|---|---|---|
-CPUROWS
+| Bench | Runs per corner in CI | CPU per run | Measured on |
+|---|---|---|---|
+| modulator (`make typ`) | 2 of 300 clocks, side by side | 14.9 min | tt, 7 other runs beside it |
+| integrator | 4 of 36 clocks | 2.0 min | ff_slow_passives, 6 other runs beside it |
+| stability | 4, each 21 clocks of the whole loop, then 12 held-phase loops | 3.6 min | crossed corners on 0e84864, 15 other runs beside it |
+| startup | 1 of 21.7 us (10 us ramp, then 60 clocks) | 5.5 min | tt, CI's fault stage beside it |
+| trim | 8 samples of 3 runs of 12 clocks | 0.68 min (2.0 min a sample) | tt, CI's fault stage beside it |
+| clockgen, comparator, refdac (not in CI, no rows) | 1 each | 1.8, 1.8 and 0.9 min | crossed corners |
 
-One clean-clone CI run (.ci/run with an empty HOME, 8 cores) took CITOTAL CPU
-minutes and CIWALL minutes of wall time, against aims of 180 CPU minutes and
-40 minutes. On a machine with two cores the same run would take about
-CITWO minutes. Two aims are not met, and both stand in signoff/pending:
+The fault stage runs the stability bench again at its 12 conditions under the
+planted OTA2 swap. One clean-clone CI run (.ci/run with an empty HOME, 8
+cores, commit 45c6cd7, which ended SIGNOFF FAIL on the OTA2 swap that
+signoff/pending now lists as a miss) took 230 CPU minutes and 44 minutes of wall time,
+16 of them in the fault stage, against aims of 180 CPU minutes and 40
+minutes. The green run of b69c0d7, which differs in docs and signoff/pending
+alone, took 250 CPU minutes and 53 minutes with the start-up and trim timing
+runs above beside its fault stage. On a machine with two cores a run would
+take about two hours, near CI's 120-minute limit. Two aims are not met, and
+both stand in signoff/pending:
 
-- `make typ` (two 300-clock runs at tt, side by side) takes TYPCPU CPU
-  minutes a run against 8. Three recorded attempts did not reach it: default
-  tolerances with edge breakpoints (from 30 to about 18 CPU minutes), trtol 10
-  (9% less), and wider step ceilings and charge tolerance, which changed the
-  figures or stopped the run (Design failures, section 4). What remains is
-  PSP103 evaluation, about 5 us a device and Newton iteration, for about 360
-  MOS and 1,600 to 1,900 iterations a clock; a third of the devices are the
-  clock generator's.
-- CI's total CPU is over 180 minutes, for the same reason: 14 whole-loop
-  runs of 300 clocks or fewer and 24 stability runs of 21 clocks each.
+- `make typ` (two 300-clock runs at tt, side by side) takes 14.9 CPU
+  minutes a run against 8, 15.1 minutes of wall time. Three recorded
+  attempts did not reach 8: default tolerances with edge breakpoints (from
+  30 to about 18 CPU minutes), trtol 10 (9% less), and wider step ceilings
+  and charge tolerance, which changed the figures or stopped the run (Design
+  failures, section 4). What remains is PSP103 evaluation, about 5 us a
+  device and Newton iteration, for about 360 MOS and 1,600 to 1,900
+  iterations a clock; a third of the devices are the clock generator's.
+- CI's total CPU and wall time, for the same reason: 6 modulator runs of 300
+  clocks, 12 integrator runs, 3 start-up runs, 24 trim samples and 24
+  stability runs of the whole loop.
 
 ## 5. Use
 
@@ -160,7 +200,10 @@ model` is not built yet and fails.
 
 Items not met or not built yet are listed in signoff/pending, which CI
 prints: the real-number model and its rows, the trim controller with its
-bench and flow, the model and logic faults, the datasheet, and the two CPU
-aims of section 4. Design failures met so far, with cause and fix, are in
-doc/failures.md; the review findings and the tests that cover them are in
-doc/design_review.rst.
+bench and flow, the model and logic faults, the datasheet, the two CPU aims
+of section 4, and the planted fault ota2_cmfb_swap, a listed miss because
+the held phase-1 operating point of the faulted circuit is not found at
+ff_hot, 85 C, 1.08 V. Design failures met so far, with cause and fix, are
+kept in Design failures, and the review findings with the tests that cover
+them in bhiloop design review of the plan, section 3; these records and
+Crossed corners are in doc/.

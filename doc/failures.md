@@ -406,7 +406,7 @@ common mode rose from 317 to 323 mV by clock 24 and m2p with it. The clocked
 run now lasts 20 clocks, and the figure reads 0.26 to 0.50 mV at ss_cold,
 tt and ff_hot at -40 C (signoff sim of the stability bench at those
 conditions, core extracted, with the breakpoints of section 4) and 0.27 to
-0.56 mV at the crossed corners (doc/crossings.md).
+0.56 mV at the crossed corners (Crossed corners, section 3).
 
 ## 18. Time step collapses at ff between the edge breakpoints
 
