@@ -13,13 +13,14 @@
 * later; at ss_cold the same events come later. Steps of 0.3 ns across the
 * p1 edges stopped runs at ff with breakpoints 0.7 ns apart (Design failures,
 * sections 4 and 18). Move the window with the clock generator's delays.
-Vedgea edgea 0 PULSE(0 1 0.7n 0.35n 0.35n 0.35n {tclk/2})
+* The including deck sets tclk and tedge, the time of its first clk edge.
+Vedgea edgea 0 PULSE(0 1 {tedge + 0.7n} 0.35n 0.35n 0.35n {tclk/2})
 Redgea edgea 0 1meg
-Vedgeb edgeb 0 PULSE(0 1 2.1n 0.35n 0.35n 0.35n {tclk/2})
+Vedgeb edgeb 0 PULSE(0 1 {tedge + 2.1n} 0.35n 0.35n 0.35n {tclk/2})
 Redgeb edgeb 0 1meg
-Vedgec edgec 0 PULSE(0 1 3.5n 0.35n 0.35n 0.35n {tclk/2})
+Vedgec edgec 0 PULSE(0 1 {tedge + 3.5n} 0.35n 0.35n 0.35n {tclk/2})
 Redgec edgec 0 1meg
-Vedged edged 0 PULSE(0 1 4.9n 0.35n 0.35n 0.35n {tclk/2})
+Vedged edged 0 PULSE(0 1 {tedge + 4.9n} 0.35n 0.35n 0.35n {tclk/2})
 Redged edged 0 1meg
-Vedgee edgee 0 PULSE(0 1 6.3n 0.35n 0.35n 0.35n {tclk/2})
+Vedgee edgee 0 PULSE(0 1 {tedge + 6.3n} 0.35n 0.35n 0.35n {tclk/2})
 Redgee edgee 0 1meg

@@ -6,6 +6,7 @@ bhiloop integrator 1 charge transfer with its real load
 .include $ROOT/cells/integrator2.spice
 
 .param tclk = 195.3125n
+.param tedge = 0
 .include $ROOT/benches/edge_steps.inc
 
 * ------------------------------------------------------------------------------

@@ -7,6 +7,7 @@ bhiloop modulator, one DC input of the reference
 .include $ROOT/cells/bhiloop.spice
 
 .param tclk = 195.3125n
+.param tedge = 0
 .include $ROOT/benches/edge_steps.inc
 .param u    = 0.4
 

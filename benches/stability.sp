@@ -38,21 +38,10 @@ Vtrim0  trim0   0  0
 Vclk    clk_s   0  dc 0 pulse(0 {vdd} {tdel} 1n 1n {tclk/2 - 1n} {tclk})
 Rclk    clk_s   clk 100
 
-* Five isolated pulses put a breakpoint every 0.35 ns from 0.7 to 7.35 ns
-* after every clock edge, as benches/edge_steps.inc does for the other
-* clocked decks, so each internal phase edge is crossed in short steps. This
-* keeps Newton out of the comparator latch divergence that otherwise ends a
-* clocked run.
-Vbka    bka     0  pulse(0 1 {tdel + 0.7n} 0.35n 0.35n 0.35n {tclk/2})
-Rbka    bka     0  1meg
-Vbkb    bkb     0  pulse(0 1 {tdel + 2.1n} 0.35n 0.35n 0.35n {tclk/2})
-Rbkb    bkb     0  1meg
-Vbkc    bkc     0  pulse(0 1 {tdel + 3.5n} 0.35n 0.35n 0.35n {tclk/2})
-Rbkc    bkc     0  1meg
-Vbkd    bkd     0  pulse(0 1 {tdel + 4.9n} 0.35n 0.35n 0.35n {tclk/2})
-Rbkd    bkd     0  1meg
-Vbke    bke     0  pulse(0 1 {tdel + 6.3n} 0.35n 0.35n 0.35n {tclk/2})
-Rbke    bke     0  1meg
+* The breakpoints over each clock edge that every clocked deck takes, moved
+* onto this deck's first edge.
+.param tedge = {tdel}
+.include $ROOT/benches/edge_steps.inc
 
 Xmod avdd dvdd 0 vinp vinn vrefp vrefn ibias clk cal
 + trim5 trim4 trim3 trim2 trim1 trim0 bs bhiloop
@@ -122,15 +111,21 @@ Scb     fcbx  dvdd pinc 0 benchsw
 * circuit. A sense node tied to a fixed level leaves its loop open at DC, and a
 * stage off its target by a few mV then sits at a rail, where operating points
 * are lost. A gain above one in these ties also lost them. The offset sources
-* move each reference and target onto the clocked run's levels.
-Bg1     fg1   0  v = v(xmod.xint1.xcore.xota_vb1) + v(oc1) + ((v(xmod.xint1.xcore.xota_o1a)
-+ + v(xmod.xint1.xcore.xota_o1b))/2 - v(xmod.xint1.xcore.xota_vr1) - v(ot1))
-Bg2     fg2   0  v = v(xmod.xint1.xcore.xota_vp1) + v(oc2) + ((v(xmod.x1p) + v(xmod.x1n))/2
-+ - v(xmod.vocm) - v(ot2))
-Bg3     fg3   0  v = v(xmod.xint2.xota.vb1) + v(oc3) + ((v(xmod.xint2.xota.o1a)
-+ + v(xmod.xint2.xota.o1b))/2 - v(xmod.xint2.xota.vr1) - v(ot3))
-Bg4     fg4   0  v = v(xmod.xint2.xota.vp2) + v(oc4) + ((v(xmod.x2p) + v(xmod.x2n))/2
-+ - v(xmod.vocm) - v(ot4))
+* move each reference and target onto the clocked run's levels. Each tie is
+* held within the supply, as the switch junctions on a sense node hold it in
+* the circuit: a tie past a rail forward-biases them from an ideal source,
+* and a circuit whose loop has turned positive then has no operating point
+* (Design failures, section 19). Within the rails the limit does nothing.
+Bg1     fg1   0  v = max(0, min(v(avdd), v(xmod.xint1.xcore.xota_vb1) + v(oc1)
++ + (v(xmod.xint1.xcore.xota_o1a) + v(xmod.xint1.xcore.xota_o1b))/2
++ - v(xmod.xint1.xcore.xota_vr1) - v(ot1)))
+Bg2     fg2   0  v = max(0, min(v(avdd), v(xmod.xint1.xcore.xota_vp1) + v(oc2)
++ + (v(xmod.x1p) + v(xmod.x1n))/2 - v(xmod.vocm) - v(ot2)))
+Bg3     fg3   0  v = max(0, min(v(avdd), v(xmod.xint2.xota.vb1) + v(oc3)
++ + (v(xmod.xint2.xota.o1a) + v(xmod.xint2.xota.o1b))/2
++ - v(xmod.xint2.xota.vr1) - v(ot3)))
+Bg4     fg4   0  v = max(0, min(v(avdd), v(xmod.xint2.xota.vp2) + v(oc4)
++ + (v(xmod.x2p) + v(xmod.x2n))/2 - v(xmod.vocm) - v(ot4)))
 Voc1    oc1   0  dc 0
 Voc2    oc2   0  dc 0
 Voc3    oc3   0  dc 0

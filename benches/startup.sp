@@ -8,6 +8,7 @@ bhiloop start-up on a supply ramp with the clock running
 
 .param tclk  = 195.3125n
 .param tramp = 10u
+.param tedge = 0
 .include $ROOT/benches/edge_steps.inc
 
 * ------------------------------------------------------------------------------

@@ -39,6 +39,7 @@ DECK = """\
 .include {root}/cells/integrator2.spice
 
 .param tclk = 195.3125n
+.param tedge = 0
 .include {root}/benches/edge_steps.inc
 Vavdd  avdd 0 {{vdd}}
 Vdvdd  dvdd 0 {{vdd}}

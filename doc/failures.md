@@ -432,3 +432,23 @@ decks then ran through (the integrator deck to 3.75 us, the -0.8 deck to
 8 us), at 432 and 397 time points a clock against 374 and 334 before. The
 stability testbench, which has its own copy of these sources, got the same
 change.
+
+## 19. Held operating point lost under the planted OTA2 swap
+
+Under the planted OTA2 common-mode swap (tests/faults/ota2_cmfb_swap.patch),
+the stability bench at ff_hot, 85 C, 1.08 V found no held phase-1 operating
+point after the 20-clock run: gmin and source stepping failed, and the run
+spent 16 minutes on one core before it ended, so the margin row had no value
+there and the fault was not caught. The phase-2 operating point before it had
+converged onto a false state that drew 30 mA from avdd. In the clocked run
+the swapped loops drive OTA2's outputs to a rail and pump the sense node cm1s
+to 1.16 V, above the 1.08 V supply. The bench's common-mode ties are ideal
+sources that follow the clocked levels and the stage error, so they set the
+sense nodes past the rails and forward-biased the switch junctions on them,
+and with the loops turned positive there was no solution to converge on.
+
+Fix: each tie is limited to the supply range, where the circuit's own
+junctions hold a sense node. A copy of that faulted run with the limited
+ties found both operating points (avdd 259 and 261 uA) and read 0 deg for
+OTA2's margins in both phases. In the fault-free circuit the ties sit between
+0.3 and 0.8 V and the limit does nothing.
