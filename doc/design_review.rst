@@ -212,13 +212,14 @@ and the run that now covers it.
        lost the operating point is gone. With OTA1 drawn, a swap in its
        schematic no longer reaches the simulated circuit, so that fault is
        caught by LVS and the margin row is guarded by the same swap in OTA2.
-       That swap was caught at all 12 stability runs with a 16-clock
-       clocked run; with the 20 clocks that the settling row needs, the
-       held phase-1 operating point of the faulted circuit at ff_hot, 85 C,
-       1.08 V is not found, so ota2_cmfb_swap is a listed miss in
-       signoff/pending.
-     - faults ota1_cmfb_swap (LVS of the core, caught) and ota2_cmfb_swap
-       (cmfb_phase_margin, listed miss).
+       With the 20 clocks that the settling row needs, the faulted
+       circuit's held phase-1 operating point at ff_hot, 85 C, 1.08 V was
+       lost, because the ties followed the railed loop past the supply and
+       forward-biased the sense nodes' junctions; each tie is now held
+       within the supply (Design failures, section 19).
+     - faults ota1_cmfb_swap (LVS of the core) and ota2_cmfb_swap
+       (cmfb_phase_margin), both caught in the clean-clone CI run named in
+       the README, section 3.
    * - C7
      - OTA2's output common mode sat 14 to 30 mV below VOCM.
      - minor

@@ -35,15 +35,14 @@ side by side, on 2026-12-24.
 
 - Clock generator, comparator and DAC: commit 0e84864. These decks take no
   time-step breakpoints, so the later commits do not change them.
-- Stability at all four corners and integrator at ss_cold, ff_hot_low and
-  ss_fast_passives: commit 0e84864, whose clocked decks had breakpoints 0.4
-  to 0.7 ns apart. Commit 45c6cd7 set them 0.35 ns apart (Design failures,
-  section 18); these benches were not run again at the crossed corners after
-  that change.
-- Integrator at ff_slow_passives: commit 45c6cd7. Its first run, on
-  0e84864, stopped with 'timestep too small' at 85 C and 1.32 V, 3.615 us
-  into the run (Design failures, section 18); the run on 45c6cd7 converted
-  at all four conditions.
+- Stability and integrator at all four corners: commit 59faf88 (the
+  stability bench's ties held within the supply, and the breakpoints from
+  one include), whose clocked decks have breakpoints every 0.35 ns from 0.7
+  to 7.35 ns after each clock edge (Design failures, section 18). Every run
+  converted at all four conditions. Earlier runs of these benches, on
+  0e84864 and 45c6cd7, are replaced by these; on 0e84864 the integrator run
+  at ff_slow_passives, 85 C, 1.32 V had stopped with 'timestep too small'
+  3.615 us into the run.
 
 ## 3. Results
 
@@ -87,10 +86,10 @@ corner; every one is met.
 | ota1_crossover, MHz | 25 min | 25.9 (85 C, 1.08 V) | 32.3 (85 C, 1.08 V) | 29.5 (85 C, 1.08 V) | 28.3 (85 C, 1.08 V) |
 | ota2_crossover, MHz | 15 min | 18.2 (85 C, 1.08 V) | 23.2 (85 C, 1.08 V) | 21.9 (85 C, 1.08 V) | 19.3 (85 C, 1.08 V) |
 | ota1_dc_gain, dB | 66 min | 68.1 (85 C, 1.08 V) | 66.5 (85 C, 1.08 V) | 66.1 (85 C, 1.08 V) | 68.1 (85 C, 1.08 V) |
-| ota1_output_cm_error, mV | 10 max | 8.12 (-40 C, 1.08 V) | 7.07 (-40 C, 1.08 V) | 8.24 (-40 C, 1.08 V) | 6.84 (-40 C, 1.08 V) |
-| ota2_output_cm_error, mV | 10 max | 5.68 (85 C, 1.32 V) | 7.70 (85 C, 1.32 V) | 5.72 (85 C, 1.32 V) | 7.78 (85 C, 1.32 V) |
+| ota1_output_cm_error, mV | 10 max | 8.11 (-40 C, 1.08 V) | 7.05 (-40 C, 1.08 V) | 8.23 (-40 C, 1.08 V) | 6.82 (-40 C, 1.08 V) |
+| ota2_output_cm_error, mV | 10 max | 5.68 (85 C, 1.32 V) | 7.72 (85 C, 1.32 V) | 5.73 (85 C, 1.32 V) | 7.78 (85 C, 1.32 V) |
 | stability_held_levels, mV | 3 max | 1.91 (85 C, 1.32 V) | 2.26 (85 C, 1.32 V) | 1.88 (85 C, 1.32 V) | 2.20 (85 C, 1.32 V) |
-| stability_settling, mV | 1 max | 0.51 (85 C, 1.32 V) | 0.52 (-40 C, 1.32 V) | 0.47 (-40 C, 1.32 V) | 0.56 (-40 C, 1.32 V) |
+| stability_settling, mV | 1 max | 0.50 (-40 C, 1.32 V) | 0.51 (-40 C, 1.32 V) | 0.48 (85 C, 1.32 V) | 0.56 (85 C, 1.32 V) |
 
 The integrator bench's charge-transfer error (row charge_transfer_error,
 0.5 % max, stretch 0.2 %) and settling time constant are given below for
@@ -98,9 +97,9 @@ each condition.
 
 | Corner | -40 C, 1.08 V | -40 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V |
 |---|---|---|---|---|
-| ss_cold | 0.0330 %, 2.83 ns | 0.0235 %, 2.03 ns | 0.0555 %, 3.55 ns | 0.0403 %, 2.67 ns |
-| ff_hot_low | 0.0333 %, 1.95 ns | 0.0140 %, 1.54 ns | 0.0818 %, 2.38 ns | 0.0471 %, 1.99 ns |
-| ss_fast_passives | 0.0444 %, 2.35 ns | 0.0341 %, 1.67 ns | 0.0851 %, 2.89 ns | 0.0646 %, 2.35 ns |
+| ss_cold | 0.0328 %, 2.84 ns | 0.0234 %, 1.91 ns | 0.0557 %, 3.51 ns | 0.0402 %, 2.80 ns |
+| ff_hot_low | 0.0331 %, 1.76 ns | 0.0143 %, 1.57 ns | 0.0818 %, 2.32 ns | 0.0471 %, 2.08 ns |
+| ss_fast_passives | 0.0443 %, 2.53 ns | 0.0341 %, 1.56 ns | 0.0855 %, 3.14 ns | 0.0647 %, 2.31 ns |
 | ff_slow_passives | 0.0305 %, 2.09 ns | 0.0150 %, 1.81 ns | 0.0622 %, 2.92 ns | 0.0353 %, 2.31 ns |
 
 ## 4. Findings
@@ -109,8 +108,8 @@ each condition.
   ff_slow_passives, 85 C, 1.32 V. The cause was a time step across the
   falling p1 edge between two breakpoints; the breakpoints of every clocked
   deck now lie 0.35 ns apart (Design failures, section 18), and the case
-  converted on 45c6cd7. The same cause had stopped the modulator run at
-  ff_hot with the DC input at -0.8 (`make corners`).
+  converted on 45c6cd7 and on 59faf88. The same cause had stopped the
+  modulator run at ff_hot with the DC input at -0.8 (`make corners`).
 - The reference switches of integrator 2 reach 2.03 kohm at the ss corners,
   above the plan's 1 kohm. They are sized for 2 kohm at ss_cold on the
   0.25 pF plates of Cs2 (a 0.5 ns time constant in a 90 ns phase), as the
