@@ -11,6 +11,32 @@ bhiloop start-up on a supply ramp with the clock running
 .param tedge = 0
 .include $ROOT/benches/edge_steps.inc
 
+* While the supply passes 0.6 to 0.95 V the clock generator and the comparator
+* switch faster than 1 V/ns up to 33 ns after a clk edge (a run of this deck
+* with a 0.3 ns step ceiling, tt, ss_cold and ff_hot), past the 7.35 ns that
+* edge_steps.inc covers, and a 0.5 ns step across the comparator's decision
+* at ff_hot, 0.72 V ended the run (Design failures, section 20). The same
+* 0.35 ns breakpoint grid goes on to 35.35 ns after each edge while the supply
+* passes 0.4 to 0.9 of its value, edges k0 to k0 + nramp - 1. The sources
+* drive nothing.
+.param k0    = {ceil(0.4*tramp/(tclk/2))}
+.param nramp = {floor(0.9*tramp/(tclk/2)) - k0 + 1}
+.subckt rampsteps t0=0
+Va a 0 PULSE(0 1 {tedge + k0*tclk/2 + t0}        0.35n 0.35n 0.35n {tclk/2} {nramp})
+Ra a 0 1meg
+Vb b 0 PULSE(0 1 {tedge + k0*tclk/2 + t0 + 1.4n} 0.35n 0.35n 0.35n {tclk/2} {nramp})
+Rb b 0 1meg
+Vc c 0 PULSE(0 1 {tedge + k0*tclk/2 + t0 + 2.8n} 0.35n 0.35n 0.35n {tclk/2} {nramp})
+Rc c 0 1meg
+Vd d 0 PULSE(0 1 {tedge + k0*tclk/2 + t0 + 4.2n} 0.35n 0.35n 0.35n {tclk/2} {nramp})
+Rd d 0 1meg
+.ends rampsteps
+Xramp1 rampsteps t0=7.7n
+Xramp2 rampsteps t0=13.3n
+Xramp3 rampsteps t0=18.9n
+Xramp4 rampsteps t0=24.5n
+Xramp5 rampsteps t0=30.1n
+
 * ------------------------------------------------------------------------------
 * Bench sources; supplies and bias current ramp together from 0 in 10 us
 * ------------------------------------------------------------------------------

@@ -452,3 +452,34 @@ junctions hold a sense node. A copy of that faulted run with the limited
 ties found both operating points (avdd 259 and 261 uA) and read 0 deg for
 OTA2's margins in both phases. In the fault-free circuit the ties sit between
 0.3 and 0.8 V and the limit does nothing.
+
+## 20. Time step collapse during the start-up ramp
+
+In the clean-clone CI run of f34e759 the start-up bench at ff_hot (1.32 V,
+85 C) stopped with 'timestep too small' at 5.483 us, 14.1 ns after a clk
+edge, with the supply at 0.72 V. The same deck had run through in the two
+CI runs before, whose breakpoint times differed from it in the last bits
+only. The last steps before the stop were 0.47 to 0.55 ns long, and the
+comparator was deciding inside them: its reset node fell from 0.73 to
+0.23 V and the latch outputs parted. While the supply ramps, every switching
+event comes later after the clock edge than at full supply. A run of the
+deck to the end of the ramp with a 0.3 ns step ceiling, at tt, ss_cold and
+ff_hot, found the clock generator and the comparator switching faster than
+1 V/ns up to 33 ns after a clk edge while the supply passed 0.6 to 0.95 V,
+and nothing faster than 1 V/ns below 0.6 V. The breakpoints of section 18
+end 7.35 ns after each edge, so in the ramp the decisions fell where the
+steps had grown back to 0.5 ns.
+
+Fix: the start-up deck carries the same 0.35 ns breakpoint grid on to
+35.35 ns after each clk edge while the supply passes 0.4 to 0.9 of its
+value (edges 41 to 92 of the 10 us ramp), from pulse sources that stop
+after that many edges. The deck then ran through at tt, ss_cold and ff_hot
+(signoff sim of the start-up bench, core extracted) with startup_cm_error
+6.33, 8.79 and 7.37 mV, against 6.34, 8.77 and 7.38 mV in the CI run of
+b69c0d7, for 7.7 to 8.7 CPU minutes a run against 5.5.
+
+The same diagnostic run showed the comparator's output latch switching up
+to 9.7 ns after the edge at ss_cold near the end of the ramp (1.055 V). At
+ss_cold and 1.08 V the modulator runs take steps of up to 0.2 ns to 8.0 ns
+after each edge and up to 0.67 ns from 8.5 to 10 ns, and none of them has
+stopped in any CI run; the grid of edge_steps.inc was left at 7.35 ns.
