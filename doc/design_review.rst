@@ -161,7 +161,9 @@ and the run that now covers it.
        when one long step crosses an internal phase edge, with no voltage
        limiting in the kit's OSDI models. Five bench sources that drive
        nothing put a breakpoint every 0.35 ns over the clock generator's
-       edges (``benches/edge_steps.inc``). Every deck carries one option set and a
+       edges (``benches/edge_steps.inc``), and the start-up deck carries the
+       grid to 35 ns after each edge while its supply ramps (Design
+       failures, section 20). Every deck carries one option set and a
        collapse fails its bench; the repeat is gone.
      - every clocked bench at every corner in the sign-off run, none
        repeated.
@@ -173,8 +175,10 @@ and the run that now covers it.
        on the integrator and trim benches after a tight run gave the same
        figures, trim runs of 12 clocks, a start-up run that ends after its
        window, and the drawn core's extraction simulated with its fingers
-       joined.
-     - CPU per bench and CI total in the README.
+       joined. The aims of 180 CPU minutes and 40 minutes for CI and 8 CPU
+       minutes for a 300-clock run are not met (311 and 48 minutes, and
+       14.9 minutes, in the README); both stand in signoff/pending.
+     - CPU per bench and CI total in the README, section 4.
    * - C3
      - The start-up rows could not fail: ideal bench current from t = 0 and
        errors read 100 clocks after the ramp.

@@ -81,9 +81,10 @@ holds integrator 1 simulates the extraction of its drawn core (capacitance
 only, fingers joined) with every other block from its schematic, and the
 source column says so; 'extracted' means the core alone, in its own
 configuration. All figures come from the clean-clone CI run of commit
-b69c0d7 on 2026-12-24 (build/signoff/bhiloop/spec/table.md and values.csv of
-that run); the run of 45c6cd7, whose circuits and benches are the same, gave
-the same figures.
+4b089b5 on 2026-12-24 (build/signoff/bhiloop/spec/table.md and values.csv of
+that run). The runs of b69c0d7 and f34e759, whose circuits are the same, gave
+the same figures within the last digit shown, except that the start-up run
+of f34e759 at ff_hot stopped (Design failures, section 20).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -94,7 +95,7 @@ the same figures.
 | cmfb_phase_margin, worst loop and condition | 45 deg min | 93.9 | 91.1 | 95.3 | schematic, core extracted | stability |
 | offset_untrimmed, worst of 8 samples | 15 mV max | 3.82 | 3.82 | 3.76 | schematic, core extracted | trim |
 | offset_trimmed, worst of 8 samples | 0.5 mV max | 0.255 | 0.130 | 0.234 | schematic, core extracted | trim |
-| startup_cm_error, worst OTA | 20 mV max | 6.34 | 8.77 | 7.38 | schematic, core extracted | startup |
+| startup_cm_error, worst OTA | 20 mV max | 6.33 | 8.79 | 7.37 | schematic, core extracted | startup |
 | startup_bias_error | 2 % max | 0.0001 | 0.0001 | 0.0001 | schematic, core extracted | startup |
 | cmfb_settle_clock (own row, review R5) | clock 39 max | 24 | 22 | 26 | schematic, core extracted | modulator |
 | output_cm_ripple (own row) | 5 mV max | 2.20 | 2.11 | 2.10 | schematic, core extracted | modulator |
@@ -138,28 +139,29 @@ recorded in Crossed corners, section 3.
 The benches run one ngspice thread each, with one option set written in each
 deck. The CPU of one run of each bench is given below, measured with
 /usr/bin/time around `signoff sim` (user time of all its ngspice runs,
-divided by their number) on the decks of commit 45c6cd7, with other
-simulations sharing the 8 cores as noted, which adds some CPU to each.
+divided by their number), with other simulations sharing the 8 cores as
+noted, which adds some CPU to each.
 
 | Bench | Runs per corner in CI | CPU per run | Measured on |
 |---|---|---|---|
-| modulator (`make typ`) | 2 of 300 clocks, side by side | 14.9 min | tt, 7 other runs beside it |
-| integrator | 4 of 36 clocks | 2.0 min | ff_slow_passives, 6 other runs beside it |
-| stability | 4, each 21 clocks of the whole loop, then 12 held-phase loops | 3.6 min | crossed corners on 0e84864, 15 other runs beside it |
-| startup | 1 of 21.7 us (10 us ramp, then 60 clocks) | 5.5 min | tt, CI's fault stage beside it |
-| trim | 8 samples of 3 runs of 12 clocks | 0.68 min (2.0 min a sample) | tt, CI's fault stage beside it |
-| clockgen, comparator, refdac (not in CI, no rows) | 1 each | 1.8, 1.8 and 0.9 min | crossed corners |
+| modulator (`make typ`) | 2 of 300 clocks, side by side | 14.9 min | 45c6cd7, tt, 7 other runs beside it |
+| integrator | 4 of 36 clocks | 2.0 min | 45c6cd7, ff_slow_passives, 6 other runs beside it |
+| stability | 4, each 21 clocks of the whole loop, then 12 held-phase loops | 3.6 min | 0e84864, crossed corners, 15 other runs beside it |
+| startup | 1 of 21.7 us (10 us ramp, then 60 clocks) | 7.7 to 8.7 min | 4b089b5, tt, ss_cold and ff_hot side by side |
+| trim | 8 samples of 3 runs of 12 clocks | 0.68 min (2.0 min a sample) | 45c6cd7, tt, CI's fault stage beside it |
+| clockgen, comparator, refdac (not in CI, no rows) | 1 each | 1.8, 1.8 and 0.9 min | 0e84864, crossed corners |
 
 The fault stage runs the stability bench again at its 12 conditions under the
-planted OTA2 swap. One clean-clone CI run (.ci/run with an empty HOME, 8
-cores, commit 45c6cd7, which ended SIGNOFF FAIL on the OTA2 swap that
-signoff/pending now lists as a miss) took 230 CPU minutes and 44 minutes of wall time,
-16 of them in the fault stage, against aims of 180 CPU minutes and 40
-minutes. The green run of b69c0d7, which differs in docs and signoff/pending
-alone, took 250 CPU minutes and 53 minutes with the start-up and trim timing
-runs above beside its fault stage. On a machine with two cores a run would
-take about two hours, near CI's 120-minute limit. Two aims are not met, and
-both stand in signoff/pending:
+planted OTA2 swap. The clean-clone CI run of commit 4b089b5 (.ci/run with an
+empty HOME, 8 cores, nothing else running) took 311 CPU minutes and 48
+minutes of wall time, 40 of them in the transistor benches and 6.4 in the
+fault stage, against aims of 180 CPU minutes and 40 minutes. The CPU time of
+the same work varies with the machine's load: the run of 45c6cd7 took 230
+CPU minutes at 5.2 cores on average, and the runs of f34e759 and 4b089b5 took
+301 and 311 at 6.5 to 6.8 cores, with each bench run 8 to 35% longer in
+wall time as well. On a machine with two cores a run would take more than
+two hours, past CI's 120-minute limit. Two aims are not met, and both stand
+in signoff/pending:
 
 - `make typ` (two 300-clock runs at tt, side by side) takes 14.9 CPU
   minutes a run against 8, 15.1 minutes of wall time. Three recorded
@@ -171,7 +173,15 @@ both stand in signoff/pending:
   iterations a clock; a third of the devices are the clock generator's.
 - CI's total CPU and wall time, for the same reason: 6 modulator runs of 300
   clocks, 12 integrator runs, 3 start-up runs, 24 trim samples and 24
-  stability runs of the whole loop.
+  stability runs of the whole loop. The breakpoints that keep Newton out of
+  the comparator's latch divergence (Design failures, sections 4, 18 and 20)
+  are part of the cost: the +0.4 modulator run at tt in the CI run of
+  b69c0d7 took 396 time points a clock, 283 of them in the 0.7 to 7.4 ns
+  after each clock edge where the breakpoints lie, because ngspice starts the
+  step after a breakpoint at first order and at a tenth of the shorter of the
+  last step and the gap to the next breakpoint. A clock generator and
+  comparator with fewer events in sequence after each edge, or a mend of the
+  divergence that lets the grid go, is where the next saving lies.
 
 ## 5. Use
 
