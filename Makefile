@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 CORE_GDS   := build/layout/int1core.gds
 CORE_PLOT  := doc/plots/int1core_layout.png
 
-.PHONY: all deps tables typ corners mc crossings trim model gds extracted layout test signoff clean
+.PHONY: all deps tables typ corners mc crossings trim model logic flow gds extracted layout test signoff clean
 
 all: test typ
 
@@ -23,7 +23,7 @@ all: test typ
 # ------------------------------------------------------------------------------
 deps:
 	python3 -m pip install -q --disable-pip-version-check $(PACKAGES)
-	@for tool in ngspice signoff; do \
+	@for tool in ngspice signoff iverilog vvp yosys openroad; do \
 	  command -v $$tool >/dev/null || { echo "make: $$tool is not installed"; exit 1; }; \
 	done
 
@@ -65,11 +65,29 @@ crossings: deps extracted cells/trimdac.spice
 	  done; \
 	done; exit $$status
 
-trim: deps extracted cells/trimdac.spice
-	signoff sim $(CONFIG) trim --corner tt
+# ------------------------------------------------------------------------------
+# Model and trim logic
+# ------------------------------------------------------------------------------
+MODEL_PARAMS := build/model/tt/spec/model/tt/model.params
 
-model:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+model: deps extracted cells/trimdac.spice
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+
+$(MODEL_PARAMS):
+	$(MAKE) deps extracted cells/trimdac.spice
+	signoff sim $(CONFIG) model --corner tt --out build/model/tt
+
+# the controller on the model fitted at tt, inputs shorted
+trim: $(MODEL_PARAMS)
+	python3 benches/controller.py $(MODEL_PARAMS)
+
+logic:
+	SIGNOFF_DIR=build/logic python3 benches/logic.py
+
+flow:
+	SIGNOFF_DIR=build/flow python3 flow/run_flow.py
 
 # ------------------------------------------------------------------------------
 # Layout of the integrator 1 core

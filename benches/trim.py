@@ -2,12 +2,12 @@
 # ==============================================================================
 # trim.py  Offset trim from integrator 1 charge steps, cal high
 # ==============================================================================
-"""Stands in for the trim controller, which is not built yet.
-
-The offset at a code is the mean of integrator 1's charge steps at v = +1 and
-v = -1, both taken from the same x1 level, divided by the measured gain, so a
-charge-transfer error never reads as offset. The code comes from the offsets
-at codes 32 and 0, and a third run checks the offset at that code.
+"""The offset at a code is the mean of integrator 1's charge steps at v = +1
+and v = -1, both taken from the same x1 level, divided by the measured gain,
+so a charge-transfer error never reads as offset. The sample's offset and
+trim step come from codes 32 and 0. The trim controller then searches on the
+model carrying those figures, and a third run measures the offset at the
+code that it found.
 """
 
 import os
@@ -23,10 +23,12 @@ from measure.waves import read_wrdata            # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 from run_bench import run_deck                   # noqa: E402
+import controller                                # noqa: E402
 
 CLOCK_S      = 195.3125e-9
 CLOCKS       = 12
 GROUPS       = (2,)               # clocks 4g..4g+3 carry v = +1, -1, -1, +1
+PATTERN      = (+1, -1, -1, +1)
 REFERENCE_V  = 0.5
 FIRST_CODE   = 32
 SECOND_CODE  = 0
@@ -80,9 +82,9 @@ Xdac  v vb p2 vrefp vrefn l1p l1n l2p l2n bs dvdd 0 refdac
 .control
 set wr_singlescale
 set wr_vecnames
-save v(x1p) v(x1n)
+save v(x1p) v(x1n) v(x2p) v(x2n)
 tran 1n {stop} 0 2n
-wrdata {data} v(x1p) v(x1n)
+wrdata {data} v(x1p) v(x1n) v(x2p) v(x2n)
 .endc
 .end
 """
@@ -93,39 +95,65 @@ def trim_sources(code):
 
 
 def offset_at(code, folder):
-    """Input-referred offset (V) and gain of integrator 1 at one trim code."""
+    """Input-referred offset (V), gain of integrator 1, and the gains of
+    integrator 2 from x1 and from the DAC, at one trim code."""
     data = folder / f"trim_code{code}.txt"
     run_deck(folder, f"trim_code{code}", DECK.format(
         code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
         trim_sources=trim_sources(code), stop=f"{CLOCKS * CLOCK_S:.6e}", data=data.name))
 
-    waves = read_wrdata(data, ["v(x1p)", "v(x1n)"])
-    x1 = np.interp((np.arange(CLOCKS) + 0.45) * CLOCK_S, waves["time"], waves["v(x1p)"] - waves["v(x1n)"])
+    waves = read_wrdata(data, ["v(x1p)", "v(x1n)", "v(x2p)", "v(x2n)"])
+    instants = (np.arange(CLOCKS) + 0.45) * CLOCK_S
+    x1 = np.interp(instants, waves["time"], waves["v(x1p)"] - waves["v(x1n)"])
+    x2 = np.interp(instants, waves["time"], waves["v(x2p)"] - waves["v(x2n)"])
     step_plus = np.array([x1[4 * g + 1] - x1[4 * g] for g in GROUPS])
     step_minus = np.array([x1[4 * g + 3] - x1[4 * g + 2] for g in GROUPS])
     gain = float(np.mean(step_minus - step_plus)) / (2 * REFERENCE_V)
     if gain <= 0:
         raise MeasureError(f"integrator 1 gain {gain} at code {code} is not positive")
-    return float(np.mean(step_plus + step_minus)) / 2 / gain, gain
+
+    # dx2 = d2 + a2*x1 - b2*v over the four steps that end inside the read
+    # groups, x in units of the reference
+    clocks = np.concatenate([np.arange(4 * g - 1, 4 * g + 3) for g in GROUPS])
+    decision = np.array([PATTERN[k % 4] for k in clocks], dtype=float)
+    design = np.column_stack([np.ones(len(clocks)), x1[clocks] / REFERENCE_V, -decision])
+    (_, a2, b2), _, rank, _ = np.linalg.lstsq(design, (x2[clocks + 1] - x2[clocks]) / REFERENCE_V, rcond=None)
+    if rank < 3 or a2 <= 0 or b2 <= 0:
+        raise MeasureError(f"integrator 2 fit at code {code} is degenerate (a2 {a2}, b2 {b2})")
+    return float(np.mean(step_plus + step_minus)) / 2 / gain, gain, float(a2), float(b2)
+
+
+def write_model(path, offset, step, gain, a2, b2):
+    """The sample's figures for the model; what these runs do not measure is ideal."""
+    values = dict(vref=REFERENCE_V, a1=gain, a1_slope=0, a1_curve=0, pole1=1, a2=a2, b2=b2, pole2=1,
+                  offset=offset, trim_step=step, comp_offset=0, comp_hyst=0, noise=0, flicker=0,
+                  clock_hz=1 / CLOCK_S, seed=1)
+    Path(path).write_text("".join(f"{name:<12} {value:.9g}\n" for name, value in values.items()))
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    first, gain = offset_at(FIRST_CODE, folder)
-    second, _ = offset_at(SECOND_CODE, folder)
+    first, gain, a2, b2 = offset_at(FIRST_CODE, folder)
+    second, _, _, _ = offset_at(SECOND_CODE, folder)
     step = (first - second) / (FIRST_CODE - SECOND_CODE)
-    if step == 0:
-        raise MeasureError("the trim array moves nothing")
-    code = int(np.clip(round(FIRST_CODE - first / step), 0, 63))
-    trimmed, _ = offset_at(code, folder)
+    if step <= 0:
+        raise MeasureError(f"trim step {step} V is not positive")
 
-    print("note: no trim controller yet, so the code is computed from the offsets at codes 32 and 0 and checked by a third run")
+    write_model(folder / "trim_model.params", first, step, gain, a2, b2)
+    code, counts = controller.search(folder / "trim_model.params", folder / "controller")
+    trimmed, _, _, _ = offset_at(code, folder)
+
+    print("note: the controller searched on the model carrying this sample's offset, trim step and integrator "
+          "gains; its leak, comparator offset and noise are zero there, because these runs do not measure them")
     print(f"offset_untrimmed_mv = {abs(first) * 1e3:.4f}")
     print(f"offset_code32_mv = {first * 1e3:.4f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
     print(f"trim_code = {code}")
+    print(f"search_windows = {len(counts)}")
     print(f"offset_trimmed_mv = {abs(trimmed) * 1e3:.4f}")
     print(f"integrator_gain = {gain:.5f}")
+    print(f"integrator2_a2 = {a2:.5f}")
+    print(f"integrator2_b2 = {b2:.5f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# logic.py  Trim search logic bench and reset test
+# ==============================================================================
+"""python3 benches/logic.py
+
+Each case of the logic bench is one vvp run of trim_search_tb.sv on the
+model, with its planted offset written into a copy of
+tests/cases/logic_loop.params. bench_failures is the sum of the failed
+checks that the runs print on their last lines.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure import MeasureError                 # noqa: E402
+
+MODEL      = ROOT / "model" / "bhiloop_model.sv"
+RTL        = ROOT / "rtl" / "trim_search.sv"
+SEARCH_TB  = ROOT / "benches" / "trim_search_tb.sv"
+RESET_TB   = ROOT / "benches" / "trim_reset_tb.sv"
+LOOP       = ROOT / "tests" / "cases" / "logic_loop.params"
+WORKERS    = 2
+TIMEOUT_S  = 600
+
+# planted offset in V, or in trim steps with "step"
+CASES = [
+    ("zero",        "0",         "normal"),
+    ("p0.1mV",      "0.1e-3",    "normal"),
+    ("m0.1mV",      "-0.1e-3",   "normal"),
+    ("p0.71mV",     "0.71e-3",   "normal"),
+    ("m0.71mV",     "-0.71e-3",  "normal"),
+    ("p5.5step",    "5.5step",   "normal"),
+    ("m5.5step",    "-5.5step",  "normal"),
+    ("p21.5step",   "21.5step",  "normal"),
+    ("m21.5step",   "-21.5step", "normal"),
+    ("p14.9mV",     "14.9e-3",   "normal"),
+    ("m14.9mV",     "-14.9e-3",  "normal"),
+    ("p15.2mV",     "15.2e-3",   "normal"),
+    ("m15.2mV",     "-15.2e-3",  "normal"),
+    ("p20mV",       "20e-3",     "normal"),
+    ("m20mV",       "-20e-3",    "normal"),
+    ("stuck_high",  "-1.0e-3",   "stuck_high"),
+    ("stuck_low",   "1.0e-3",    "stuck_low"),
+    ("ready_drop",  "3.3e-3",    "ready_drop"),
+]
+
+FAILURES_LINE = re.compile(r"bench_failures = (\d+)")
+UNKNOWN_LINE  = re.compile(r"reset_unknown_outputs = (\d+)")
+
+
+# ------------------------------------------------------------------------------
+# Parameter files
+# ------------------------------------------------------------------------------
+
+def loop_lines():
+    """Return the template's lines and its trim step, checking one offset line."""
+    if not LOOP.is_file():
+        raise MeasureError(f"{LOOP} is missing")
+    lines = LOOP.read_text().splitlines()
+    offsets = [line for line in lines if line.split()[:1] == ["offset"]]
+    steps = [line.split() for line in lines if line.split()[:1] == ["trim_step"]]
+    if len(offsets) != 1 or len(steps) != 1 or len(steps[0]) != 2:
+        raise MeasureError(f"{LOOP} must hold one offset and one trim_step line")
+    try:
+        return lines, float(steps[0][1])
+    except ValueError:
+        raise MeasureError(f"{LOOP}: cannot read '{' '.join(steps[0])}'") from None
+
+
+def write_params(folder, name, offset, lines, step):
+    value = f"{float(offset[:-4]) * step:.6e}" if offset.endswith("step") else offset
+    text = "\n".join(f"offset       {value}" if line.split()[:1] == ["offset"] else line for line in lines)
+    path = folder / f"{name}.params"
+    path.write_text(text + "\n")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Icarus
+# ------------------------------------------------------------------------------
+
+def run(command, folder, log_name):
+    """Run one command in folder, keep its log and return its output."""
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasureError(f"{command[0]} failed: {error}") from None
+    log = done.stdout + done.stderr
+    (folder / log_name).write_text(log)
+    if done.returncode != 0 or "FATAL" in log or "ERROR" in log:
+        raise MeasureError(f"{command[0]} exit {done.returncode}, see {folder / log_name}")
+    return done.stdout
+
+
+def last_figure(output, pattern, where):
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    match = pattern.fullmatch(lines[-1]) if lines else None
+    if match is None:
+        raise MeasureError(f"{where} did not end with '{pattern.pattern}'")
+    return int(match.group(1))
+
+
+def run_case(folder, case, lines, step):
+    name, offset, scenario = case
+    params = write_params(folder, name, offset, lines, step)
+    output = run(["vvp", "-N", "search.vvp", f"+model={params.name}", f"+case={name}",
+                  f"+scenario={scenario}"], folder, f"{name}.log")
+    shown = [line for line in output.splitlines() if line.startswith(("case ", "check failed"))]
+    if sum(line.startswith("case ") for line in shown) != 1:
+        raise MeasureError(f"case {name} printed no single case line, see {folder / (name + '.log')}")
+    return shown, last_figure(output, FAILURES_LINE, f"case {name}")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
+    folder.mkdir(parents=True, exist_ok=True)
+    lines, step = loop_lines()
+
+    run(["iverilog", "-g2012", "-o", "search.vvp", str(SEARCH_TB), str(MODEL), str(RTL)],
+        folder, "iverilog_search.log")
+    run(["iverilog", "-g2012", "-o", "reset.vvp", str(RESET_TB), str(RTL)], folder, "iverilog_reset.log")
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda case: run_case(folder, case, lines, step), CASES))
+    unknown = last_figure(run(["vvp", "-N", "reset.vvp"], folder, "reset.log"), UNKNOWN_LINE, "reset test")
+
+    for shown, _ in results:
+        for line in shown:
+            print(f"# {line}")
+    print(f"bench_failures = {sum(failures for _, failures in results)}")
+    print(f"reset_unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"logic: {error}")

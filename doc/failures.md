@@ -483,3 +483,30 @@ to 9.7 ns after the edge at ss_cold near the end of the ramp (1.055 V). At
 ss_cold and 1.08 V the modulator runs take steps of up to 0.2 ns to 8.0 ns
 after each edge and up to 0.67 ns from 8.5 to 10 ns, and none of them has
 stopped in any CI run; the grid of edge_steps.inc was left at 7.35 ns.
+
+## 21. OTA1 flicker noise over its budget
+
+The plan budgets 2 uV of OTA1 flicker noise in the 10 kHz band and 9.4 uV
+in all. The model bench estimates integrator 1's noise from .noise of its
+held phase-2 network (the differential summing-node noise, which Cs1 takes
+away at the end of the phase) and of its phase-1 sampling network. At
+ff_hot the summing-node density is about 370 nV/rtHz at 1 kHz and falls as
+1/f to the white floor of about 22 nV/rtHz near 300 kHz, so the 1/f part
+alone is 36.7 uV rms over 1 Hz to 10 kHz, against 15.8 uV for the sampled
+white noise of phase 2 and 4.6 uV for phase 1 (signoff sim of the model
+bench at ff_hot, core extracted). The input pair (PMOS, 20 um by 0.5 um a
+side) and its loads (NMOS, 3 um by 2 um) were sized for gain, crossover and
+summing-node capacitance, and their 1/f noise was never simulated before
+the model bench.
+
+With that noise the model's peak SNDR is 80.4 dB at tt, 81.1 dB at ss_cold
+and 79.6 dB at ff_hot, against 80 dB. Three attempts are recorded in the
+README, section 3. The fix is larger input and load devices in OTA1, or
+chopping, and either changes the drawn core, so it was not made here; the
+row stands in signoff/pending with its best figure.
+
+The first noise estimate also referred the phase-2 output noise to the
+input through the integrator gain. Only the summing node's noise is stored:
+Cs1 leaves the node holding Cs1 times that voltage, while the output's own
+noise in that phase is gone by the next sample. The output-referred figure
+read five times too high.
