@@ -39,7 +39,8 @@ def model_mean(params_path, u, folder):
     compiled = folder / "dc.vvp"
     if not compiled.exists():
         command = ["iverilog", "-g2012", "-o", compiled.name,
-                   str(ROOT / "model" / "tb_dc.sv"), str(ROOT / "model" / "bhiloop_model.sv")]
+                   str(ROOT / "model" / "tb_bitstream.sv"), str(ROOT / "model" / "bench_clock.sv"),
+                   str(ROOT / "model" / "bhiloop_model.sv")]
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
         if done.returncode != 0:
             raise MeasureError(f"iverilog exit {done.returncode}: {done.stderr.strip()}")
@@ -47,7 +48,8 @@ def model_mean(params_path, u, folder):
     bits_path = folder / f"bits_{u:+g}.txt"
     bits_path.unlink(missing_ok=True)
     command = ["vvp", "-N", compiled.name, f"+model={Path(params_path).resolve()}",
-               f"+dc_v={u * model_fit.REFERENCE_V:.9g}", f"+clocks={CLOCKS}", f"+out={bits_path.name}"]
+               f"+dc_v={u * model_fit.REFERENCE_V:.9g}", "+amplitude_v=0", "+tone_hz=0", "+skip=0",
+               f"+clocks={CLOCKS}", f"+out={bits_path.name}"]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
     log = done.stdout + done.stderr
     (folder / f"vvp_{u:+g}.log").write_text(log)

@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError                 # noqa: E402
 
 MODEL      = ROOT / "model" / "bhiloop_model.sv"
+CLOCK      = ROOT / "model" / "bench_clock.sv"
 RTL        = ROOT / "rtl" / "trim_search.sv"
 TESTBENCH  = ROOT / "benches" / "trim_run_tb.sv"
 WINDOW     = 16384
@@ -50,7 +51,7 @@ def search(params_path, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    run(["iverilog", "-g2012", "-o", "trim_run.vvp", str(TESTBENCH), str(MODEL), str(RTL)],
+    run(["iverilog", "-g2012", "-o", "trim_run.vvp", str(TESTBENCH), str(CLOCK), str(MODEL), str(RTL)],
         folder, "iverilog_trim_run.log")
     output = run(["vvp", "-N", "trim_run.vvp", f"+model={params_path}"], folder, "trim_run.log")
 

@@ -12,7 +12,6 @@ checks that the runs print on their last lines.
 
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,14 +19,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure import MeasureError                 # noqa: E402
+from controller import run                       # noqa: E402
 
 MODEL      = ROOT / "model" / "bhiloop_model.sv"
+CLOCK      = ROOT / "model" / "bench_clock.sv"
 RTL        = ROOT / "rtl" / "trim_search.sv"
 SEARCH_TB  = ROOT / "benches" / "trim_search_tb.sv"
 RESET_TB   = ROOT / "benches" / "trim_reset_tb.sv"
 LOOP       = ROOT / "tests" / "cases" / "logic_loop.params"
 WORKERS    = 2
-TIMEOUT_S  = 600
 
 # planted offset in V, or in trim steps with "step"
 CASES = [
@@ -86,19 +86,6 @@ def write_params(folder, name, offset, lines, step):
 # Icarus
 # ------------------------------------------------------------------------------
 
-def run(command, folder, log_name):
-    """Run one command in folder, keep its log and return its output."""
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise MeasureError(f"{command[0]} failed: {error}") from None
-    log = done.stdout + done.stderr
-    (folder / log_name).write_text(log)
-    if done.returncode != 0 or "FATAL" in log or "ERROR" in log:
-        raise MeasureError(f"{command[0]} exit {done.returncode}, see {folder / log_name}")
-    return done.stdout
-
-
 def last_figure(output, pattern, where):
     lines = [line.strip() for line in output.splitlines() if line.strip()]
     match = pattern.fullmatch(lines[-1]) if lines else None
@@ -123,9 +110,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     lines, step = loop_lines()
 
-    run(["iverilog", "-g2012", "-o", "search.vvp", str(SEARCH_TB), str(MODEL), str(RTL)],
+    run(["iverilog", "-g2012", "-o", "search.vvp", str(SEARCH_TB), str(CLOCK), str(MODEL), str(RTL)],
         folder, "iverilog_search.log")
-    run(["iverilog", "-g2012", "-o", "reset.vvp", str(RESET_TB), str(RTL)], folder, "iverilog_reset.log")
+    run(["iverilog", "-g2012", "-o", "reset.vvp", str(RESET_TB), str(CLOCK), str(RTL)],
+        folder, "iverilog_reset.log")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda case: run_case(folder, case, lines, step), CASES))

@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError                 # noqa: E402
-from measure.spectrum import peak                # noqa: E402
 import model_fit                                 # noqa: E402
 import model_spectra                             # noqa: E402
 
@@ -32,11 +31,7 @@ def main():
     # long spectra
     rows, spectrum = model_spectra.sweep(params_path, folder / "spectra")
     model_spectra.write_plots(rows, spectrum, folder / "model_spectrum.png", folder / "model_sndr.png")
-    for amplitude, sndr in rows:
-        print(f"sndr_at_{abs(amplitude):g}dbfs_down_db = {sndr:.2f}")
-    best, amplitude = peak([row[0] for row in rows], [row[1] for row in rows])
-    print(f"sndr_peak_dbfs = {amplitude:g}")
-    print(f"sndr_peak_db = {best:.2f}")
+    model_spectra.report(rows)
 
 
 if __name__ == "__main__":

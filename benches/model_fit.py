@@ -52,7 +52,7 @@ STAIRS   = np.concatenate([STAIR_V, STAIR_V[::-1]])
 # Decks
 # ------------------------------------------------------------------------------
 STEPS_DECK = """\
-* model fit, integrator charge steps at code {code}
+* integrator charge steps at code {code}
 .include {header}
 .include {netlist}
 .include {root}/cells/integrator1.spice
@@ -190,15 +190,15 @@ def trim_sources(code):
     return "\n".join(f"Vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else '0'}}}" for bit in range(6))
 
 
-def deck_values(code, data):
-    vdd = "{vdd}"
-    high = [vdd if v > 0 else "0" for v in PATTERN]
-    low = ["0" if v > 0 else vdd for v in PATTERN]
+def steps_deck(code, pattern, data):
+    """Deck of integrators 1 and 2 with the decisions forced to pattern."""
+    high = ["{vdd}" if v > 0 else "0" for v in pattern]
+    low = ["0" if v > 0 else "{vdd}" for v in pattern]
     at = lambda k: k * CLOCK_S + 10e-9     # noqa: E731
-    return dict(
+    return STEPS_DECK.format(
         code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        v_points=pwl(high, at), vb_points=pwl(low, at),
-        trim_sources=trim_sources(code), stop=f"{(len(PATTERN) + 0.6) * CLOCK_S:.6e}", data=data)
+        v_points=pwl(high, at), vb_points=pwl(low, at), trim_sources=trim_sources(code),
+        stop=f"{(len(pattern) + 0.6) * CLOCK_S:.6e}", data=data)
 
 
 # ------------------------------------------------------------------------------
@@ -208,8 +208,7 @@ def run_steps(code, folder):
     """x1 and x2 at the middle of phase 1 of every clock, units of the reference."""
     folder.mkdir(parents=True, exist_ok=True)
     data = f"steps_code{code}.txt"
-    text = STEPS_DECK.format(**deck_values(code, data))
-    run_deck(folder, f"steps_code{code}", text)
+    run_deck(folder, f"steps_code{code}", steps_deck(code, PATTERN, data))
     waves = read_wrdata(folder / data, ["v(x1p)", "v(x1n)", "v(x2p)", "v(x2n)"])
     instants = (np.arange(len(PATTERN) + 1) + 0.45) * CLOCK_S
     x1 = np.interp(instants, waves["time"], waves["v(x1p)"] - waves["v(x1n)"]) / REFERENCE_V

@@ -26,7 +26,8 @@ from measure import MeasureError                                       # noqa: E
 from measure.spectrum import peak, read_bits, sndr_db, spectrum_dbfs   # noqa: E402
 
 MODEL      = ROOT / "model" / "bhiloop_model.sv"
-TESTBENCH  = ROOT / "model" / "tb_spectrum.sv"
+TESTBENCH  = ROOT / "model" / "tb_bitstream.sv"
+CLOCK      = ROOT / "model" / "bench_clock.sv"
 FS_HZ      = 5.12e6
 CLOCKS     = 2**16
 SKIP       = 1024
@@ -64,7 +65,7 @@ def reference_v(params_path):
 # ------------------------------------------------------------------------------
 
 def compile_model(folder, model=MODEL):
-    command = ["iverilog", "-g2012", "-o", "spectrum.vvp", str(TESTBENCH), str(Path(model).resolve())]
+    command = ["iverilog", "-g2012", "-o", "spectrum.vvp", str(TESTBENCH), str(CLOCK), str(Path(model).resolve())]
     try:
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
     except (OSError, subprocess.TimeoutExpired) as error:
@@ -81,7 +82,7 @@ def run_amplitude(folder, params_path, amplitude_dbfs, vref):
     bits_path.unlink(missing_ok=True)
     command = ["vvp", "-N", "spectrum.vvp",
                f"+model={Path(params_path).resolve()}",
-               f"+amplitude_v={vref * 10**(amplitude_dbfs / 20):.12g}",
+               "+dc_v=0", f"+amplitude_v={vref * 10**(amplitude_dbfs / 20):.12g}",
                f"+tone_hz={TONE_HZ}", f"+clocks={CLOCKS}", f"+skip={SKIP}",
                f"+out={bits_path.name}"]
 
@@ -156,6 +157,15 @@ def save(figure, path):
     figure.savefig(path, dpi=100)
 
 
+def report(rows):
+    """SNDR at every amplitude and the peak, as 'name = number'."""
+    for amplitude, sndr in rows:
+        print(f"sndr_at_{abs(amplitude):g}dbfs_down_db = {sndr:.2f}")
+    best, amplitude = peak([row[0] for row in rows], [row[1] for row in rows])
+    print(f"sndr_peak_dbfs = {amplitude:g}")
+    print(f"sndr_peak_db = {best:.2f}")
+
+
 def main():
     if len(sys.argv) != 2:
         raise MeasureError("usage: model_spectra.py PARAMS")
@@ -163,11 +173,7 @@ def main():
     rows, spectrum = sweep(sys.argv[1], folder)
     write_plots(rows, spectrum, folder / "model_spectrum.png", folder / "model_sndr.png")
 
-    for amplitude, sndr in rows:
-        print(f"# {amplitude:6.1f} dBFS  {sndr:7.2f} dB")
-    sndr, amplitude = peak([row[0] for row in rows], [row[1] for row in rows])
-    print(f"sndr_peak_db = {sndr:.2f}")
-    print(f"sndr_peak_dbfs = {amplitude:g}")
+    report(rows)
 
 
 if __name__ == "__main__":

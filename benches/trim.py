@@ -24,83 +24,25 @@ from measure.waves import read_wrdata            # noqa: E402
 sys.path.insert(0, str(ROOT / "benches"))
 from run_bench import run_deck                   # noqa: E402
 import controller                                # noqa: E402
+import model_fit                                 # noqa: E402
 
 CLOCK_S      = 195.3125e-9
-CLOCKS       = 12
-GROUPS       = (2,)               # clocks 4g..4g+3 carry v = +1, -1, -1, +1
-PATTERN      = (+1, -1, -1, +1)
+GROUPS       = (2,)               # read groups, clocks 4g..4g+3
 REFERENCE_V  = 0.5
 FIRST_CODE   = 32
 SECOND_CODE  = 0
 
-DECK = """\
-* trim charge step, code {code}
-.include {header}
-.include {netlist}
-.include {root}/cells/integrator1.spice
-.include {root}/cells/integrator2.spice
-
-.param tclk = 195.3125n
-.param tedge = 0
-.include {root}/benches/edge_steps.inc
-Vavdd  avdd 0 {{vdd}}
-Vdvdd  dvdd 0 {{vdd}}
-Vrefp  vrefp_s 0 0.55
-Rrefp  vrefp_s vrefp 20
-Vrefn  vrefn_s 0 0.05
-Rrefn  vrefn_s vrefn 20
-Vin    vin_s 0 0.3
-Rinp   vin_s vinp 200
-Rinn   vin_s vinn 200
-Ibias  avdd ibias 10u
-Vclk   clk_s 0 PULSE(0 {{vdd}} 0 1n 1n {{tclk/2 - 1n}} {{tclk}})
-Rclk   clk_s clk 100
-Vcal   cal 0 {{vdd}}
-
-* decision pattern in place of the comparator: high in clocks 3, 4, 7, 8, ...
-Vv     v_s  0 PULSE(0 {{vdd}} {{3*tclk + 10n}} 1n 1n {{2*tclk - 1n}} {{4*tclk}})
-Rv     v_s v 100
-Vvb    vb_s 0 PULSE({{vdd}} 0 {{3*tclk + 10n}} 1n 1n {{2*tclk - 1n}} {{4*tclk}})
-Rvb    vb_s vb 100
-
-{trim_sources}
-
-Xladder vrefp vrefn vcm vtl vth 0 ladder
-Xbias   ibias ib1 ib2 vocm avdd 0 bias
-Xclock  clk cal p1 p1b p2 p2b p1e p1eb p2e p2eb p1s p1sb p1c p1cb dvdd 0 clockgen
-Xint1 vinp vinn vcm vtl vth l1p l1n x1p x1n vocm ib1
-+ p1 p1b p2 p2b p1e p2e p1s p1sb p1c
-+ trim5 trim4 trim3 trim2 trim1 trim0 avdd dvdd 0 integrator1
-Xint2 x1p x1n l2p l2n x2p x2n vocm ib2 p1 p1b p2 p2b p1e p1eb p2e avdd 0 integrator2
-Xdac  v vb p2 vrefp vrefn l1p l1n l2p l2n bs dvdd 0 refdac
-
-* Default tolerances: reltol 1e-4, abstol 1e-11 and vntol 1e-5 gave the same
-* offsets within 1 uV at tt (mismatch sample 2) for 1.6 times the CPU.
-* noopiter: the operating point starts from gmin stepping. Plain Newton from
-* 0 V, then gmin and source stepping, lost it at ss_cold (-40 C, 1.08 V).
-.option method=gear rshunt=1e10 noopiter
-.control
-set wr_singlescale
-set wr_vecnames
-save v(x1p) v(x1n) v(x2p) v(x2n)
-tran 1n {stop} 0 2n
-wrdata {data} v(x1p) v(x1n) v(x2p) v(x2n)
-.endc
-.end
-"""
-
-
-def trim_sources(code):
-    return "\n".join(f"Vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else '0'}}}" for bit in range(6))
+# decisions per clock: v = +1 in clocks 3, 4, 7, 8 and 11, so that clocks
+# 4g..4g+3 carry +1, -1, -1, +1 from the second group on
+DECISIONS    = [-1, -1, -1] + [+1, +1, -1, -1] * 2 + [+1]
+CLOCKS       = len(DECISIONS)
 
 
 def offset_at(code, folder):
     """Input-referred offset (V), gain of integrator 1, and the gains of
     integrator 2 from x1 and from the DAC, at one trim code."""
     data = folder / f"trim_code{code}.txt"
-    run_deck(folder, f"trim_code{code}", DECK.format(
-        code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        trim_sources=trim_sources(code), stop=f"{CLOCKS * CLOCK_S:.6e}", data=data.name))
+    run_deck(folder, f"trim_code{code}", model_fit.steps_deck(code, DECISIONS, data.name))
 
     waves = read_wrdata(data, ["v(x1p)", "v(x1n)", "v(x2p)", "v(x2n)"])
     instants = (np.arange(CLOCKS) + 0.45) * CLOCK_S
@@ -115,7 +57,7 @@ def offset_at(code, folder):
     # dx2 = d2 + a2*x1 - b2*v over the four steps that end inside the read
     # groups, x in units of the reference
     clocks = np.concatenate([np.arange(4 * g - 1, 4 * g + 3) for g in GROUPS])
-    decision = np.array([PATTERN[k % 4] for k in clocks], dtype=float)
+    decision = np.array([DECISIONS[k] for k in clocks], dtype=float)
     design = np.column_stack([np.ones(len(clocks)), x1[clocks] / REFERENCE_V, -decision])
     (_, a2, b2), _, rank, _ = np.linalg.lstsq(design, (x2[clocks + 1] - x2[clocks]) / REFERENCE_V, rcond=None)
     if rank < 3 or a2 <= 0 or b2 <= 0:

@@ -6,7 +6,6 @@
 
 module trim_reset_tb;
 
-  localparam real    HALF_NS        = 97.65625;
   localparam integer MIN_SAMPLES    = 1000;
 
   logic       clk;
@@ -16,26 +15,12 @@ module trim_reset_tb;
   logic       cal, done;
   logic [5:0] trim;
 
-  trim_search dut (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .ready (ready),
-    .bs    (bs),
-    .cal   (cal),
-    .trim  (trim),
-    .done  (done)
-  );
+  trim_search dut (.*);
 
   // ---------------------------------------------------------------------------
   // Clock
   // ---------------------------------------------------------------------------
-  initial begin
-    clk = 1'b0;
-    for (longint number = 1; ; number++) begin
-      #(number * HALF_NS - $realtime);
-      clk = ~clk;
-    end
-  end
+  bench_clock clock (.clk(clk));
 
   // ---------------------------------------------------------------------------
   // Output bits, sampled once reset has taken effect

@@ -6,7 +6,6 @@
 
 module trim_run_tb;
 
-  localparam real    HALF_NS       = 97.65625;
   localparam integer WINDOW_CLOCKS = 16384;
   localparam integer STEP_CLOCKS   = 16400;
   localparam integer RESET_CLOCKS  = 4;
@@ -26,26 +25,12 @@ module trim_run_tb;
     .bs   (bs)
   );
 
-  trim_search dut (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .ready (ready),
-    .bs    (bs),
-    .cal   (cal),
-    .trim  (trim),
-    .done  (done)
-  );
+  trim_search dut (.*);
 
   // ---------------------------------------------------------------------------
   // Clock and reset
   // ---------------------------------------------------------------------------
-  initial begin
-    clk = 1'b0;
-    for (longint number = 1; ; number++) begin
-      #(number * HALF_NS - $realtime);
-      clk = ~clk;
-    end
-  end
+  bench_clock clock (.clk(clk));
 
   initial begin
     repeat (RESET_CLOCKS) @(negedge clk);

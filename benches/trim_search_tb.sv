@@ -289,15 +289,7 @@ module trim_search_tb;
   // ---------------------------------------------------------------------------
   // Clock
   // ---------------------------------------------------------------------------
-  // Each edge is placed from its absolute time, because a half period of
-  // 97.65625 ns rounds to the 1 ps step and would otherwise drift.
-  initial begin
-    clk = 1'b0;
-    for (longint number = 1; ; number++) begin
-      #(number * HALF_NS - $realtime);
-      clk = ~clk;
-    end
-  end
+  bench_clock clock (.clk(clk));
 
   // ---------------------------------------------------------------------------
   // Case
