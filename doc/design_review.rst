@@ -64,15 +64,23 @@ that shows it.
    * - R6
      - CI time left out the fault stage and the drawn block.
      - minor
-     - Model and agreement benches are separate, and the fault aims at the
-       short stability bench.
+     - Model and agreement benches are separate, the CMFB fault aims at the
+       short stability bench, and the model fault at the model bench, not at
+       the agreement bench.
      - bench CPU times in the README.
    * - R7
      - Noise budget lines misassigned.
      - minor
      - Budget recomputed: switch noise with the trim array, OTA noise as the
-       whole closed-loop integral over OSR.
-     - model bench, not built yet (listed in signoff/pending).
+       whole closed-loop integral over OSR. The model bench measures it
+       instead: .noise of integrator 1's held phase-1 network (noise across
+       Cs1) and phase-2 network (differential summing-node noise, which Cs1
+       takes away), split into white and 1/f parts.
+     - model bench prints ``noise_sampled_uv``, ``noise_transfer_uv``,
+       ``noise_flicker_uv`` and ``noise_inband_uv`` at every corner, with a
+       note that they are estimates from .noise. At ff_hot the 1/f part is
+       37 uV against the 2 uV line and sets the peak SNDR (Design failures,
+       section 21).
    * - R8
      - OTA1 second stage too weak for 20 V/us, and phase 2 is the worst
        network for margin.
@@ -84,7 +92,10 @@ that shows it.
      - Count error of a 16384-clock window is 0.08 mV, not 0.05 mV.
      - minor
      - Budget 0.08 mV, trimmed budget 0.42 mV.
-     - logic bench, not built yet (listed in signoff/pending).
+     - logic bench: offsets of both signs near zero, between codes and near
+       each end of the range must end within 0.318 mV (half a step and the
+       count error). The worst of its 11 cases inside the range left
+       0.242 mV; the trim bench left 0.25 mV on the transistors.
    * - R10
      - DC at 0.8 of full scale drives x2 to 0.28 V a side.
      - minor
@@ -95,7 +106,10 @@ that shows it.
      - The rounding step at code 63 could wrap to code 0.
      - minor
      - The rounding step never goes past code 63.
-     - logic bench, not built yet (listed in signoff/pending).
+     - logic bench: offsets of -15.2 and -20 mV must end at code 63 and +15.2
+       and +20 mV at code 0, with no step between 63 and 0. The planted fault
+       ``trim_rounding_wrap`` lets the step wrap and is caught (15 failed
+       checks).
    * - N1
      - The NAND SR latch can pass both outputs high while the StrongARM
        outputs fall together, and a late decision could overlap the DAC
@@ -123,8 +137,10 @@ A second reading of the plan raised two cases on the offset trim.
        +1.2 mV too high and the search ends 0.76 mV off.
      - The controller must hold cal high and discard at least 256 clocks after
        supply and bias are valid, before its first window.
-     - not built yet: the rule stands in the trim logic's pending row, with a
-       logic-bench case of bs stuck during start-up.
+     - logic bench: bs stuck at 1 (offset -1.0 mV) and at 0 (+1.0 mV) for the
+       100 clocks before ready and 255 after it must give the same code and
+       window counts as a twin search on a clean bitstream (codes 34 and
+       30), and a drop of ready mid-search restarts it.
    * - S2
      - With cal high, every charge step also carries the DAC's 500 mV, so a
        0.4% charge-transfer error read with v held at +1 looks like 2 mV of
@@ -175,9 +191,12 @@ and the run that now covers it.
        on the integrator and trim benches after a tight run gave the same
        figures, trim runs of 12 clocks, a start-up run that ends after its
        window, and the drawn core's extraction simulated with its fingers
-       joined. The aims of 180 CPU minutes and 40 minutes for CI and 8 CPU
-       minutes for a 300-clock run are not met (311 and 48 minutes, and
-       14.9 minutes, in the README); both stand in signoff/pending.
+       joined. The aims of 240 CPU minutes and 50 minutes for CI with the
+       model, agreement, logic and flow benches, and 8 CPU minutes for a
+       300-clock run, are not met (523 and 83.5 minutes in the clean-clone
+       run of f223869, and 14.9 minutes, in the README); both stand in
+       signoff/pending. The agreement bench's six whole-loop runs are most
+       of the rise from 311 CPU minutes.
      - CPU per bench and CI total in the README, section 4.
    * - C3
      - The start-up rows could not fail: ideal bench current from t = 0 and

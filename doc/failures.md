@@ -493,13 +493,13 @@ away at the end of the phase) and of its phase-1 sampling network. At
 ff_hot the summing-node density is about 370 nV/rtHz at 1 kHz and falls as
 1/f to the white floor of about 22 nV/rtHz near 300 kHz, so the 1/f part
 alone is 36.7 uV rms over 1 Hz to 10 kHz, against 15.8 uV for the sampled
-white noise of phase 2 and 4.6 uV for phase 1 (signoff sim of the model
-bench at ff_hot, core extracted). The input pair (PMOS, 20 um by 0.5 um a
+white noise of phase 2 and 4.6 uV for phase 1 (model bench of the
+clean-clone CI run of f223869 at ff_hot, core extracted). The input pair (PMOS, 20 um by 0.5 um a
 side) and its loads (NMOS, 3 um by 2 um) were sized for gain, crossover and
 summing-node capacitance, and their 1/f noise was never simulated before
 the model bench.
 
-With that noise the model's peak SNDR is 80.4 dB at tt, 81.1 dB at ss_cold
+With that noise the model's peak SNDR is 80.3 dB at tt, 81.0 dB at ss_cold
 and 79.6 dB at ff_hot, against 80 dB. Three attempts are recorded in the
 README, section 3. The fix is larger input and load devices in OTA1, or
 chopping, and either changes the drawn core, so it was not made here; the
