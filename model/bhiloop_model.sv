@@ -117,21 +117,23 @@ module bhiloop_model (
   localparam int SECTIONS = 11;
   real flicker_state [SECTIONS];
   real flicker_pole  [SECTIONS];
+  real flicker_drive [SECTIONS];
 
   task automatic start_flicker();
+    real spread;
+    spread = $sqrt(flicker * $ln(10.0) / 2.0);
     for (int k = 0; k < SECTIONS; k++) begin
       flicker_pole[k]  = $exp(-2.0 * 3.14159265358979 * 10.0 * 10.0 ** (0.5 * k) / clock_hz);
-      flicker_state[k] = $sqrt(flicker * $ln(10.0) / 2.0) * gaussian();
+      flicker_drive[k] = $sqrt(1.0 - flicker_pole[k] ** 2) * spread;
+      flicker_state[k] = spread * gaussian();
     end
   endtask
 
   function automatic real flicker_sample();
-    real sum, spread;
+    real sum;
     sum = 0.0;
-    spread = $sqrt(flicker * $ln(10.0) / 2.0);
     for (int k = 0; k < SECTIONS; k++) begin
-      flicker_state[k] = flicker_pole[k] * flicker_state[k]
-                         + $sqrt(1.0 - flicker_pole[k] ** 2) * spread * gaussian();
+      flicker_state[k] = flicker_pole[k] * flicker_state[k] + flicker_drive[k] * gaussian();
       sum += flicker_state[k];
     end
     return sum;
