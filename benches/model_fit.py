@@ -95,6 +95,8 @@ Xcomp x2p x2n p1 vc vcb dvdd 0 comparator
 Cvc   vc  0 20f
 Cvcb  vcb 0 20f
 
+* Default tolerances: reltol 1e-4, abstol 1e-11 and vntol 1e-5 gave the same
+* trim offsets within 1 uV at tt (mismatch sample 2) for 1.6 times the CPU.
 * noopiter: the operating point starts from gmin stepping. Plain Newton from
 * 0 V, then gmin and source stepping, lost it at ss_cold (-40 C, 1.08 V).
 .option method=gear rshunt=1e10 noopiter
