@@ -361,16 +361,20 @@ def noise_budget(totals):
 # ------------------------------------------------------------------------------
 # Whole fit
 # ------------------------------------------------------------------------------
-def fit(folder, seed=1):
-    """Run every block simulation in folder and return the model parameters."""
+def fit(folder, seed=1, noise=True):
+    """Run every block simulation in folder and return the model parameters.
+
+    With noise False the noise run is left out and the model's noise is zero,
+    for comparisons with transistor transients, which are noiseless.
+    """
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {code: pool.submit(run_steps, code, folder / f"steps{code}") for code in CODES}
         comparator_job = pool.submit(run_comparator, folder / "comparator")
-        noise_job = pool.submit(run_noise, folder / "noise")
+        noise_job = pool.submit(run_noise, folder / "noise") if noise else None
         steps = {code: job.result() for code, job in jobs.items()}
         comparator = comparator_job.result()
-        totals = noise_job.result()
+        totals = noise_job.result() if noise else None
 
     first = fit_integrator1(steps[32][0])
     second = fit_integrator1(steps[0][0])
@@ -378,16 +382,17 @@ def fit(folder, seed=1):
     trim_step = (first["offset_ref"] - second["offset_ref"]) * REFERENCE_V / (CODES[0] - CODES[1])
     if trim_step <= 0:
         raise MeasureError(f"trim step {trim_step} V is not positive")
-    noise = noise_budget(totals)
+    budget = noise_budget(totals) if noise else None
 
     parameters = dict(
         vref=REFERENCE_V, a1=first["a1"], a1_slope=first["a1_slope"], a1_curve=first["a1_curve"],
         pole1=first["pole1"], a2=integrator2["a2"], b2=integrator2["b2"], pole2=integrator2["pole2"],
         offset=first["offset_ref"] * REFERENCE_V, trim_step=trim_step,
         comp_offset=comparator["comp_offset"], comp_hyst=comparator["comp_hyst"],
-        noise=noise["per_clock_v"], flicker=noise["flicker"], clock_hz=1 / CLOCK_S, seed=seed)
+        noise=budget["per_clock_v"] if noise else 0.0, flicker=budget["flicker"] if noise else 0.0,
+        clock_hz=1 / CLOCK_S, seed=seed)
     details = dict(integrator1=first, integrator1_code0=second, integrator2=integrator2,
-                   comparator=comparator, noise=noise)
+                   comparator=comparator, noise=budget)
     return parameters, details
 
 
@@ -400,8 +405,11 @@ def write_parameters(parameters, path, corner):
 def report(parameters, details):
     """Figures of the fit, printed as 'name = number'."""
     noise = details["noise"]
-    print("note: noise is an estimate from .noise of integrator 1's held phase-1 and phase-2 networks "
-          "(ngspice has no periodic noise analysis), injected as a fixed-seed Gaussian sequence")
+    if noise is None:
+        print("note: model noise off (no noise run), as the transistor transients it is compared with are noiseless")
+    else:
+        print("note: noise is an estimate from .noise of integrator 1's held phase-1 and phase-2 networks "
+              "(ngspice has no periodic noise analysis), injected as a fixed-seed Gaussian sequence")
     for name in ("a1", "a1_slope", "a1_curve", "pole1", "a2", "b2", "pole2"):
         print(f"fit_{name} = {parameters[name]:.6g}")
     print(f"fit_offset_mv = {parameters['offset'] * 1e3:.4f}")
@@ -410,6 +418,8 @@ def report(parameters, details):
     print(f"fit_comp_hyst_mv = {parameters['comp_hyst'] * REFERENCE_V * 1e3:.4f}")
     print(f"fit_integrator1_residual = {details['integrator1']['fit_error']:.3g}")
     print(f"fit_integrator2_residual = {details['integrator2']['fit_error']:.3g}")
+    if noise is None:
+        return
     print("note: in-band noise is input-referred over 1 Hz to 10 kHz; sampled and transfer are the white "
           "parts of phases 1 and 2, flicker the 1/f part of phase 2")
     for name, value in noise["inband_uv"].items():

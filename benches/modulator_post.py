@@ -113,6 +113,7 @@ def report(folder, level=0.4):
         print(f"{name}_cm_v = {np.mean([runs[u][name] for u in runs]):.4f}")
     print(f"drive_overlap_ns = {max(runs[u]['overlap'] for u in runs):.4f}")
     print(f"x2_peak_v = {max(runs[u]['x2_peak'] for u in runs):.4f}")
+    return runs
 
 
 if __name__ == "__main__":

@@ -2,9 +2,7 @@
 # ==============================================================================
 # run_bench.py  Runs a clocked bench deck and its measurements
 # ==============================================================================
-"""python3 benches/run_bench.py modulator [LEVEL]|integrator|startup
-
-The modulator runs at +LEVEL and -LEVEL of the reference (default 0.4).
+"""python3 benches/run_bench.py integrator|startup
 
 Each deck carries its own option set. A run that ngspice stops, with
 'timestep too small' or any other error, fails the bench.
@@ -13,7 +11,6 @@ Each deck carries its own option set. A run that ngspice stops, with
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -52,17 +49,9 @@ def simulate(bench, folder, replacements=()):
 
 
 def main():
-    bench = sys.argv[1] if len(sys.argv) in (2, 3) else ""
+    bench = sys.argv[1] if len(sys.argv) == 2 else ""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if bench == "modulator":
-        import modulator_post
-        level = float(sys.argv[2]) if len(sys.argv) == 3 else 0.4
-        cases = {"pos": level, "neg": -level}
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            list(pool.map(lambda case: simulate(bench, folder / case,
-                                                [(".param u    = 0.4", f".param u    = {cases[case]}")]), cases))
-        modulator_post.report(folder, level)
-    elif bench == "integrator":
+    if bench == "integrator":
         import integrator_post
         simulate(bench, folder / "run")
         integrator_post.report(folder)

@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# agreement.py  Model against transistors at DC inputs
+# modulator.py  Whole modulator at DC inputs, and the model beside it
 # ==============================================================================
-"""Fits the model at the corner that signoff sets, then runs the model and the
-whole modulator on transistors at +0.4 and -0.4 of the reference for 300
-clocks each. Both bitstreams are decimated alike (sinc3 of decimation 64,
-windows wholly after the 40 start-up clocks)."""
+"""python3 benches/modulator.py [LEVEL]
+
+Runs the whole modulator on transistors at +LEVEL and -LEVEL of the reference
+(default 0.4) for 300 clocks each, while the model is fitted at the same
+corner from the integrator charge steps and the comparator. The model then
+runs on the same inputs, and both bitstreams are decimated alike (sinc3 of
+decimation 64, windows wholly after the 40 start-up clocks).
+"""
 
 import os
 import subprocess
@@ -24,7 +28,6 @@ import model_fit                                 # noqa: E402
 import modulator_post                            # noqa: E402
 from run_bench import simulate                   # noqa: E402
 
-LEVEL          = 0.4
 CLOCKS         = modulator_post.CLOCKS
 STARTUP_CLOCKS = modulator_post.STARTUP_CLOCKS
 DECIMATION     = modulator_post.DECIMATION
@@ -66,9 +69,10 @@ def model_mean(params_path, u, folder):
 # Bench
 # ------------------------------------------------------------------------------
 def main():
+    level = float(sys.argv[1]) if len(sys.argv) == 2 else 0.4
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    cases = {"pos": LEVEL, "neg": -LEVEL}
+    cases = {"pos": level, "neg": -level}
 
     # transistor runs beside the fit
     def transistor(case):
@@ -76,9 +80,11 @@ def main():
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = [pool.submit(transistor, case) for case in cases]
-        parameters, details = model_fit.fit(folder / "fit")
+        parameters, details = model_fit.fit(folder / "fit", noise=False)
         for run in runs:
             run.result()
+
+    figures = modulator_post.report(folder, level)
 
     params_path = folder / "model.params"
     model_fit.write_parameters(parameters, params_path, corner)
@@ -86,10 +92,9 @@ def main():
 
     differences = []
     for case, u in cases.items():
-        circuit = modulator_post.run_figures(folder / case / "modulator.txt", u)["mean"]
+        circuit = figures[u]["mean"]
         model = model_mean(params_path, u, folder / "model")
         differences.append(100 * abs(model - circuit))
-        print(f"transistor_mean_{case} = {circuit:.6f}")
         print(f"model_mean_{case} = {model:.6f}")
     agreement, _ = worst(differences, list(cases), "max")
     print(f"dc_agreement_pct = {agreement:.4f}")
@@ -99,4 +104,4 @@ if __name__ == "__main__":
     try:
         main()
     except (MeasureError, KeyError) as error:
-        sys.exit(f"agreement: {error}")
+        sys.exit(f"modulator: {error}")
