@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 
 * L=0.5u lowers the threshold to 0.32 to 0.41 V at ss_cold (vth_length_ss_cold.csv) for the 0.54 V input common mode
-* small pair for low kickback on the 1 pF integrator, 1.6 ns decision at ss_cold for 1 mV
+* small pair for low kickback on the 1 pF integrator, 3.6 ns decision at ss_cold for 1 mV
 XMtail  tail  clk   vss   vss   sg13_lv_nmos w=2u   l=0.13u
 XMinp   dia   inp   tail  vss   sg13_lv_nmos w=2u   l=0.5u
 XMinn   dib   inn   tail  vss   sg13_lv_nmos w=2u   l=0.5u

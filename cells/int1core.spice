@@ -17,7 +17,7 @@ Xota s1n s1p x1p x1n vocm ib p1 p1b p2 p2b avdd vss ota1
 * Input sampling, phase 1
 * ------------------------------------------------------------------------------
 * The input reaches 0.55 V, where a 0.13u NMOS is off at ss_cold (threshold
-* 0.64 V), so the NMOS is 0.5u long: 9.5 kohm/sq at 0.5 V and 16.7 kohm/sq at
+* 0.64 V), so the NMOS is 0.5u long: 9.5 kohm um at 0.5 V and 16.7 kohm um at
 * 0.55 V (switch_ron and lead sweeps, ss_cold), about 1 kohm here.
 XMinp  l1p p1s  vinp vss  sg13_lv_nmos w=16u l=0.5u ng=4
 XMinpp l1p p1sb vinp avdd sg13_lv_pmos w=8u  l=0.5u ng=2

@@ -12,10 +12,10 @@
 Xota s2n s2p x2p x2n vocm ib p1 p1b p2 p2b avdd vss ota2
 
 * ------------------------------------------------------------------------------
-* Left plates take x1 in phase 1 (0.34 to 0.94 V, transmission gates)
+* Left plates take x1 in phase 1 (0.33 to 0.87 V, transmission gates)
 * ------------------------------------------------------------------------------
-* Mid-rail is the weak spot at ss_cold: a 1u NMOS passes 0.6 V at 37 kohm/sq,
-* against 2.8 Mohm/sq at 0.13u, so both devices take the low-threshold lengths.
+* Mid-rail is the weak spot at ss_cold: a 1u NMOS passes 0.6 V at 37 kohm um,
+* against 2.8 Mohm um at 0.13u, so both devices take the low-threshold lengths.
 XMdxp  l2p p1  x1p vss  sg13_lv_nmos w=4u l=1u
 XMdxpp l2p p1b x1p avdd sg13_lv_pmos w=4u l=0.5u
 XMdxn  l2n p1  x1n vss  sg13_lv_nmos w=4u l=1u

@@ -22,7 +22,7 @@ XMpcb   vcn   ib    avdd  avdd  sg13_lv_pmos w=1.8u  l=0.5u ng=3
 * the input noise power.
 Xrgp    vinp  inp   vss   rppd     w=4u    l=0.5u  b=0
 Xrgn    vinn  inn   vss   rppd     w=4u    l=0.5u  b=0
-* gm/ID 22 at 5 uA, pmos tt L=0.5u table, L kept long for 1/f noise
+* gm/ID 22 at 5 uA, pmos tt L=0.5u table, too short for its 1/f noise (Design failures, section 21)
 XM1a    o1a   inp   tail  avdd  sg13_lv_pmos w=20u   l=0.5u ng=4
 XM1b    o1b   inn   tail  avdd  sg13_lv_pmos w=20u   l=0.5u ng=4
 * gm/ID 12 at 5 uA, L=2u for output resistance, nmos tt L=2u table
