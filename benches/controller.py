@@ -22,7 +22,7 @@ from measure import MeasureError                 # noqa: E402
 MODEL      = ROOT / "model" / "bhiloop_model.sv"
 CLOCK      = ROOT / "model" / "bench_clock.sv"
 RTL        = ROOT / "rtl" / "trim_search.sv"
-TESTBENCH  = ROOT / "benches" / "trim_run_tb.sv"
+TESTBENCH  = ROOT / "rtl" / "tb" / "trim_run_tb.sv"
 WINDOW     = 16384
 TIMEOUT_S  = 600
 

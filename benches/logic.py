@@ -7,7 +7,9 @@
 Each case of the logic bench is one vvp run of trim_search_tb.sv on the
 model, with its planted offset written into a copy of
 tests/cases/logic_loop.params. bench_failures is the sum of the failed
-checks that the runs print on their last lines.
+checks that the runs print on their last lines. The reset test prints
+reset_value_errors (outputs off their reset values) and
+reset_unknown_outputs (output bits unknown) on its last two lines.
 """
 
 import os
@@ -24,8 +26,8 @@ from controller import run                       # noqa: E402
 MODEL      = ROOT / "model" / "bhiloop_model.sv"
 CLOCK      = ROOT / "model" / "bench_clock.sv"
 RTL        = ROOT / "rtl" / "trim_search.sv"
-SEARCH_TB  = ROOT / "benches" / "trim_search_tb.sv"
-RESET_TB   = ROOT / "benches" / "trim_reset_tb.sv"
+SEARCH_TB  = ROOT / "rtl" / "tb" / "trim_search_tb.sv"
+RESET_TB   = ROOT / "rtl" / "tb" / "trim_reset_tb.sv"
 LOOP       = ROOT / "tests" / "cases" / "logic_loop.params"
 WORKERS    = 2
 
@@ -42,16 +44,19 @@ CASES = [
     ("m21.5step",   "-21.5step", "normal"),
     ("p14.9mV",     "14.9e-3",   "normal"),
     ("m14.9mV",     "-14.9e-3",  "normal"),
+    ("m14.70mV",    "-14.70e-3", "last_trial_63"),
     ("p15.2mV",     "15.2e-3",   "normal"),
     ("m15.2mV",     "-15.2e-3",  "normal"),
     ("p20mV",       "20e-3",     "normal"),
     ("m20mV",       "-20e-3",    "normal"),
     ("stuck_high",  "-1.0e-3",   "stuck_high"),
     ("stuck_low",   "1.0e-3",    "stuck_low"),
+    ("stuck_all",   "0",         "stuck_high_all"),
     ("ready_drop",  "3.3e-3",    "ready_drop"),
 ]
 
 FAILURES_LINE = re.compile(r"bench_failures = (\d+)")
+VALUES_LINE   = re.compile(r"reset_value_errors = (\d+)")
 UNKNOWN_LINE  = re.compile(r"reset_unknown_outputs = (\d+)")
 
 
@@ -86,12 +91,22 @@ def write_params(folder, name, offset, lines, step):
 # Icarus
 # ------------------------------------------------------------------------------
 
-def last_figure(output, pattern, where):
+def last_figures(output, patterns, where):
+    """The figures of the last len(patterns) lines, each matching its pattern in order."""
     lines = [line.strip() for line in output.splitlines() if line.strip()]
-    match = pattern.fullmatch(lines[-1]) if lines else None
-    if match is None:
-        raise MeasureError(f"{where} did not end with '{pattern.pattern}'")
-    return int(match.group(1))
+    if len(lines) < len(patterns):
+        raise MeasureError(f"{where} printed {len(lines)} lines, fewer than its {len(patterns)} figures")
+    figures = []
+    for line, pattern in zip(lines[len(lines) - len(patterns):], patterns):
+        match = pattern.fullmatch(line)
+        if match is None:
+            raise MeasureError(f"{where} printed '{line}' where '{pattern.pattern}' belongs")
+        figures.append(int(match.group(1)))
+    return figures
+
+
+def last_figure(output, pattern, where):
+    return last_figures(output, [pattern], where)[0]
 
 
 def run_case(folder, case, lines, step):
@@ -117,12 +132,14 @@ def main():
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda case: run_case(folder, case, lines, step), CASES))
-    unknown = last_figure(run(["vvp", "-N", "reset.vvp"], folder, "reset.log"), UNKNOWN_LINE, "reset test")
+    values, unknown = last_figures(run(["vvp", "-N", "reset.vvp"], folder, "reset.log"),
+                                   [VALUES_LINE, UNKNOWN_LINE], "the reset test")
 
     for shown, _ in results:
         for line in shown:
             print(f"# {line}")
     print(f"bench_failures = {sum(failures for _, failures in results)}")
+    print(f"reset_value_errors = {values}")
     print(f"reset_unknown_outputs = {unknown}")
 
 

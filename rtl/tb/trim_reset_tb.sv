@@ -1,5 +1,5 @@
 // =============================================================================
-// trim_reset_tb.sv  Unknown outputs of the trim search after reset
+// trim_reset_tb.sv  Outputs of the trim search in reset and after it
 // =============================================================================
 
 `timescale 1ns/1ps
@@ -7,6 +7,17 @@
 module trim_reset_tb;
 
   localparam integer MIN_SAMPLES    = 1000;
+
+  // Edges after a release of rst_n: two in the reset synchroniser, two in the
+  // ready synchroniser, the start-up clocks, the uncounted clocks and the
+  // first window, whose last edge sets the first new code.
+  localparam integer RELEASE_EDGES  = 2;
+  localparam integer SYNC_EDGES     = 2;
+  localparam integer SETTLE_CLOCKS  = 256;
+  localparam integer GAP_CLOCKS     = 16;
+  localparam integer WINDOW_CLOCKS  = 16384;
+  localparam integer FIRST_CHANGE   = RELEASE_EDGES + SYNC_EDGES + SETTLE_CLOCKS + GAP_CLOCKS + WINDOW_CLOCKS;
+  localparam integer SHOWN_ERRORS   = 10;
 
   logic       clk;
   logic       rst_n = 1'bx;
@@ -30,6 +41,64 @@ module trim_reset_tb;
   logic         sampling = 1'b0;
   integer       samples  = 0;
 
+  // ---------------------------------------------------------------------------
+  // Output values, against cal 1, trim 32 and done 0
+  // ---------------------------------------------------------------------------
+  // The reset values are expected while rst_n is low and on the first
+  // RELEASE_EDGES edges after it rises. In the case with ready high at the
+  // release they are expected up to the edge FIRST_CHANGE, which must set a
+  // code other than 32 with cal still high and done low.
+  logic   in_reset      = 1'b0;
+  logic   ready_release = 1'b0;
+  logic   change_seen   = 1'b0;
+  integer edges         = -1;
+  integer value_errors  = 0;
+
+  always @(rst_n)
+    if (rst_n === 1'b0) begin
+      in_reset = 1'b1;
+      edges    = 0;
+    end else if (rst_n === 1'b1) begin
+      in_reset = 1'b0;
+    end
+
+  always @(posedge clk)
+    if (!in_reset && edges >= 0)
+      edges++;
+
+  task automatic value_error(input string when, input string what);
+    string where;
+    value_errors++;
+    if (in_reset)
+      where = "in reset";
+    else
+      where = $sformatf("edge %0d after release", edges);
+    if (value_errors <= SHOWN_ERRORS)
+      $display("value  %0s  %0s  %0s at %0t", when, where, what, $time);
+  endtask
+
+  task automatic check_values(input string when);
+    logic reset_values;
+    reset_values = in_reset || (edges >= 0 && edges <= RELEASE_EDGES) ||
+                   (ready_release && edges < FIRST_CHANGE);
+    if (reset_values) begin
+      if (cal !== 1'b1)
+        value_error(when, $sformatf("cal %b, reset value 1", cal));
+      if (trim !== 6'd32)
+        value_error(when, $sformatf("trim %b, reset value 32", trim));
+      if (done !== 1'b0)
+        value_error(when, $sformatf("done %b, reset value 0", done));
+    end else if (ready_release && edges == FIRST_CHANGE) begin
+      change_seen = 1'b1;
+      if (cal !== 1'b1)
+        value_error(when, $sformatf("cal %b at the first code change, not 1", cal));
+      if (trim === 6'd32 || ^trim === 1'bx)
+        value_error(when, $sformatf("trim %b at the first code change, not a new code", trim));
+      if (done !== 1'b0)
+        value_error(when, $sformatf("done %b at the first code change, not 0", done));
+    end
+  endtask
+
   task automatic sample(input string when);
     logic [7:0] bits;
     bits = {done, cal, trim};
@@ -40,6 +109,7 @@ module trim_reset_tb;
         $display("unknown  %0s  bit %0d (%0s) at %0t", when, i,
                  i < 6 ? "trim" : (i == 6 ? "cal" : "done"), $time);
       end
+    check_values(when);
   endtask
 
   always @(negedge clk)
@@ -110,10 +180,22 @@ module trim_reset_tb;
     #20 rst_n = 1'b1;
     clocks(100, 2, 2, 1'b0);
 
+    // ready already high at the release: the search starts once both
+    // synchronisers have passed it, and the first window sets the first code
+    #30 rst_n = 1'b0;
+    #1  sample("after rst_n fell");
+    clocks(4, 0, 2, 1'b1);
+    #30 rst_n = 1'b1;
+    ready_release = 1'b1;
+    clocks(FIRST_CHANGE + 4, 0, 0, 1'b1);
+
     sampling = 1'b0;
     if (samples < MIN_SAMPLES)
       $fatal(1, "trim_reset_tb: %0d samples, fewer than %0d", samples, MIN_SAMPLES);
+    if (!change_seen)
+      $fatal(1, "trim_reset_tb: edge %0d after the release with ready high was not sampled", FIRST_CHANGE);
     $display("# %0d samples of cal, trim[5:0] and done", samples);
+    $display("reset_value_errors = %0d", value_errors);
     $display("reset_unknown_outputs = %0d", $countones(unknown));
     $finish(0);
   end

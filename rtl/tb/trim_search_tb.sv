@@ -63,6 +63,7 @@ module trim_search_check #(
   integer     found_span = 0;
   integer     done_edge  = -1;
   integer     counts [0:7];
+  logic [5:0] trials [0:7];
   logic [5:0] code       = 6'd32;
   logic [5:0] mask       = 6'b100000;
   integer     start;
@@ -93,6 +94,7 @@ module trim_search_check #(
 
         if (k == start + WINDOW_CLOCKS) begin
           counts[window] = count;
+          trials[window] = code;
 
           // successive approximation
           if (window < 6) begin
@@ -203,6 +205,7 @@ module trim_search_tb;
   localparam integer DROP_EDGE     = 20000;
   localparam integer DROP_CLOCKS   = 50;
   localparam integer LIMIT_CLOCKS  = 300000;
+  localparam integer WINDOW_CLOCKS = 16384;
 
   logic       clk;
   logic       clk_twin;
@@ -211,6 +214,8 @@ module trim_search_tb;
   logic       twin_on     = 1'b0;
   logic       stuck_on    = 1'b0;
   logic       stuck_level = 1'b0;
+  logic       stuck_all   = 1'b0;
+  logic       last_63     = 1'b0;
   logic       drop_on     = 1'b0;
 
   logic       bs_model, bs_main, cal_main, done_main;
@@ -301,6 +306,8 @@ module trim_search_tb;
     if (!$value$plusargs("case=%s", case_name))    $fatal(1, "trim_search_tb: no +case=NAME");
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "trim_search_tb: no +scenario=NAME");
     if (scenario == "normal") begin
+    end else if (scenario == "last_trial_63") begin
+      last_63 = 1'b1;
     end else if (scenario == "stuck_high") begin
       twin_on     = 1'b1;
       stuck_on    = 1'b1;
@@ -309,6 +316,10 @@ module trim_search_tb;
       twin_on     = 1'b1;
       stuck_on    = 1'b1;
       stuck_level = 1'b0;
+    end else if (scenario == "stuck_high_all") begin
+      stuck_on    = 1'b1;
+      stuck_level = 1'b1;
+      stuck_all   = 1'b1;
     end else if (scenario == "ready_drop") begin
       drop_on = 1'b1;
     end else begin
@@ -327,7 +338,7 @@ module trim_search_tb;
     repeat (BEFORE_READY) @(negedge clk);
     #20 ready = 1'b1;
 
-    if (stuck_on) begin
+    if (stuck_on && !stuck_all) begin
       repeat (STUCK_CLOCKS) @(posedge clk);
       @(negedge clk);
       stuck_on = 1'b0;
@@ -370,7 +381,20 @@ module trim_search_tb;
     // residual inside the range, end code outside it
     residual_v    = model.offset + ($itor(trim_main) - 32.0) * model.trim_step;
     result_failed = 1'b0;
-    if (model.offset > RANGE_V || model.offset < -RANGE_V) begin
+    if (stuck_all) begin
+      // Every window counts all its clocks as ones, which reads as the
+      // largest positive offset, so every trial bit is dropped.
+      if (trim_main !== 6'd0) begin
+        result_failed = 1'b1;
+        $display("check failed  end code %0d with bs stuck high, not 0", trim_main);
+      end
+      for (int w = 0; w < check.windows; w++)
+        if (check.counts[w] != WINDOW_CLOCKS && !result_failed) begin
+          result_failed = 1'b1;
+          $display("check failed  window %0d count %0d with bs stuck high, not %0d",
+                   w, check.counts[w], WINDOW_CLOCKS);
+        end
+    end else if (model.offset > RANGE_V || model.offset < -RANGE_V) begin
       if (trim_main !== (model.offset > 0.0 ? 6'd0 : 6'd63)) begin
         result_failed = 1'b1;
         $display("check failed  end code %0d beyond the trim range", trim_main);
@@ -380,6 +404,14 @@ module trim_search_tb;
       result_failed = 1'b1;
       $display("check failed  residual %.4f mV above %.4f mV", residual_v * 1e3,
                (0.5 * model.trim_step + COUNT_ERROR_V) * 1e3);
+    end
+
+    // The case must end the successive approximation with a rejected trial
+    // at code 63, where the trial code (63) and the decided code (62) differ.
+    if (last_63 && (check.windows < 6 || check.trials[5] !== 6'd63 || check.counts[5] <= WINDOW_CLOCKS / 2)) begin
+      result_failed = 1'b1;
+      $display("check failed  last trial at code %0d count %0d, not a rejected trial at code 63",
+               check.trials[5], check.counts[5]);
     end
 
     // same counts with and without the stuck bitstream
@@ -393,11 +425,11 @@ module trim_search_tb;
 
     failures = check.failures + (twin_on ? check_twin.failures : 0) + twin_failed + result_failed;
 
-    $write("# windows");
+    $write("# windows, trial code:count");
     for (int w = 0; w < check.windows; w++)
-      $write(" %0d", check.counts[w]);
+      $write(" %0d:%0d", check.trials[w], check.counts[w]);
     $write("\n");
-    $display("case %-12s %-10s offset_mv %8.3f  code %2d  residual_mv %7.3f  clocks %6d  %0s",
+    $display("case %-12s %-14s offset_mv %8.3f  code %2d  residual_mv %7.3f  clocks %6d  %0s",
              case_name, scenario, model.offset * 1e3, trim_main, residual_v * 1e3,
              check.dut_done_edge, failures == 0 ? "pass" : "FAIL");
     $display("bench_failures = %0d", failures);

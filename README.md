@@ -348,7 +348,7 @@ given below.
 | Code changes | edge 16657 + 16400 n after ready |
 | cal falls, done rises | edge 131458, 25.675 ms (98658, 19.269 ms, at code 63) |
 
-The logic bench (benches/logic.py, trim_search_tb.sv) runs the controller on
+The logic bench (benches/logic.py, rtl/tb/trim_search_tb.sv) runs the controller on
 the model in Icarus, one run a case, with the loop's nominal coefficients
 typed into tests/cases/logic_loop.params (a1 0.25, a2 0.5, b2 0.25, ideal
 integrators and comparator, 20 uV rms of white noise a clock, seed 1, trim
@@ -387,7 +387,7 @@ The planted fault trim_rounding_wrap, which lets the rounding step wrap from
 code 63 to 0, gave bench_failures = 15 in the fault stage of the same run,
 five failed checks in each of the three cases that end at code 63.
 
-The reset test (trim_reset_tb.sv, run by the same command) drives rst_n,
+The reset test (rtl/tb/trim_reset_tb.sv, run by the same command) drives rst_n,
 ready and bs unknown or at random levels, asserts and releases reset between
 clock edges, and samples cal, trim and done bit by bit on 1322 clocks after
 reset, across ready toggles and into the first window.
