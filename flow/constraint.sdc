@@ -41,6 +41,9 @@ set_input_delay {*}$outside -max [expr {0.1 * $period}] [get_ports rst_n]
 set_output_delay {*}$outside -min 0.0 [get_ports {cal trim[*] done}]
 set_output_delay {*}$outside -max [expr {0.1 * $period}] [get_ports {cal trim[*] done}]
 
-# ready is an asynchronous level that only reaches the two-flop synchroniser
-# in the RTL, so no path from it is timed.
-set_false_path -from [get_ports ready]
+# ready is an asynchronous level that reaches only the first flop of the
+# two-flop synchroniser in the RTL. Its path keeps a bound of one clock period
+# from the port, clock latency left out, so a change reaches that flop within
+# a clock; it has no hold check, as it holds no timing to the clock.
+set_max_delay -ignore_clock_latency $period -from [get_ports ready]
+set_false_path -hold -from [get_ports ready]

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from flow.run_flow import FlowError, electrical_violations, read, route_violations, scale_capacitance, worst_slacks
+from flow.run_flow import (FlowError, electrical_counts, read, route_violations, scale_capacitance,
+                           unannotated_drivers, unloaded_drivers, worst_slacks)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -61,9 +62,56 @@ def test_slack_twice():
         worst_slacks(case("flow_timing.log") * 2)
 
 
+# ------------------------------------------------------------------------------
+# Slew, capacitance and fanout limits
+# ------------------------------------------------------------------------------
 def test_electrical():
-    assert electrical_violations(case("flow_electrical.rpt")) == 2
-    assert electrical_violations("") == 0
+    counts = electrical_counts(case("flow_limits.rpt"), case("flow_electrical.rpt"))
+    assert counts == {"slew": 0, "capacitance": 0, "fanout": 2}
+
+
+def test_electrical_none_over():
+    limits = case("flow_limits.rpt").replace("-8 (VIOLATED)", " 0 (MET)")
+    assert electrical_counts(limits, "") == {"slew": 0, "capacitance": 0, "fanout": 0}
+
+
+def test_electrical_garbled():
+    with pytest.raises(FlowError, match="not read"):
+        electrical_counts(case("flow_limits_garbled.rpt"), case("flow_electrical.rpt"))
+
+
+def test_electrical_limit_missing():
+    limits = case("flow_limits.rpt").split("max capacitance")[0]
+    with pytest.raises(FlowError, match="max capacitance"):
+        electrical_counts(limits, case("flow_electrical.rpt"))
+
+
+def test_electrical_reports_disagree():
+    with pytest.raises(FlowError, match="disagree on max fanout"):
+        electrical_counts(case("flow_limits.rpt"), "")
+
+
+# ------------------------------------------------------------------------------
+# Parasitic annotation
+# ------------------------------------------------------------------------------
+def test_annotation():
+    drivers = unannotated_drivers(case("flow_annotation.rpt"))
+    assert drivers == [f"clkload{number}/Y" for number in range(9)]
+    assert unloaded_drivers(case("flow_timing.log")) == {"clkload0/Y", "clkload1/Y"}
+    assert unloaded_drivers(r"unloaded_driver trim\[5\]$_DFFE_PN1P_/Q") == {"trim[5]$_DFFE_PN1P_/Q"}
+
+
+def test_annotation_garbled():
+    with pytest.raises(FlowError, match="counts 3 drivers but lists 2"):
+        unannotated_drivers(case("flow_annotation_garbled.rpt"))
+
+
+def test_annotation_missing():
+    text = case("flow_annotation.rpt").replace("partially unannotated", "partial")
+    with pytest.raises(FlowError, match="partially unannotated drivers 0 times"):
+        unannotated_drivers(text)
+    with pytest.raises(FlowError, match="0 times"):
+        unannotated_drivers("")
 
 
 # ------------------------------------------------------------------------------
