@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import MeasureError                                   # noqa: E402
 from measure.bitstream import dc_error_pct, sample_bits, sinc3     # noqa: E402
 from measure.power import average_power                            # noqa: E402
-from measure.waves import read_wrdata                              # noqa: E402
+from measure.waves import crossing_delays, read_wrdata             # noqa: E402
 from measure.worst import worst                                    # noqa: E402
 
 CLOCK_S        = 195.3125e-9
@@ -22,6 +22,7 @@ CLOCKS         = 300
 STARTUP_CLOCKS = 40
 DECIMATION     = 64
 CMFB_BAND_V    = 1e-3
+CLOCK_MIDDLE_S = 0.5e-9           # 50% of the bench clock's 1 ns rising edge
 
 NODES = ["v(bs)", "i(vavdd)", "i(vdvdd)", "v(avdd)", "v(dvdd)",
          "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)",
@@ -91,6 +92,8 @@ def run_figures(path, u):
         "s2_ph1": float(np.mean(common["s2"][0][settled])), "s2_ph2": float(np.mean(common["s2"][1][settled])),
         "overlap": overlap_ns(time, waves["v(xdut.xdac.dp)"], waves["v(xdut.xdac.dn)"], supply / 2),
         "x2_peak": float(np.max(np.abs(waves["v(xdut.x2p)"] - waves["v(xdut.x2n)"])[time > window[0]])),
+        "bs_delays": crossing_delays(time, waves["v(bs)"], clocks[settled] * CLOCK_S + CLOCK_MIDDLE_S,
+                                     supply / 2, CLOCK_S),
     }
 
 
@@ -113,6 +116,11 @@ def report(folder, level=0.4):
         print(f"{name}_cm_v = {np.mean([runs[u][name] for u in runs]):.4f}")
     print(f"drive_overlap_ns = {max(runs[u]['overlap'] for u in runs):.4f}")
     print(f"x2_peak_v = {max(runs[u]['x2_peak'] for u in runs):.4f}")
+
+    # clock to bitstream after start-up, for the controller's input delays
+    delays = np.concatenate([runs[u]["bs_delays"] for u in runs])
+    print(f"bs_delay_min_ns = {1e9 * np.min(delays):.3f}")
+    print(f"bs_delay_max_ns = {1e9 * np.max(delays):.3f}")
     return runs
 
 

@@ -69,3 +69,30 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path}:{rows[row][0]}: scale {header[0]} decreases")
 
     return {name: table[:, index].copy() for name, index in wanted.items()}
+
+
+def crossing_delays(time, wave, edges, threshold, window):
+    """Delay from the latest edge before it to every crossing of threshold.
+
+    A crossing more than window after its edge, or before the first edge, is
+    left out. Raises when no crossing is left.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if time.shape != wave.shape or time.ndim != 1 or len(time) < 2 or edges.size == 0:
+        raise MeasureError("time and wave must be 1-D arrays of equal length, at least 2, with edges")
+
+    # crossings by linear interpolation between the samples that straddle them
+    above = wave > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    crossings = time[index] + fraction * (time[index + 1] - time[index])
+
+    slot = np.searchsorted(edges, crossings, side="right") - 1
+    valid = slot >= 0
+    delays = crossings[valid] - edges[slot[valid]]
+    delays = delays[delays <= window]
+    if delays.size == 0:
+        raise MeasureError(f"no crossing of {threshold:.4g} within {window:.4g} s after an edge")
+    return delays

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.waves import read_wrdata
+from measure.waves import crossing_delays, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 RC_STEP = CASES / "rc_step.txt"
@@ -97,3 +97,41 @@ def test_scale_repeated_is_kept(tmp_path):
     waves = read_wrdata(rewrite(tmp_path, repeat), ["v(out)"])
     assert waves["time"][11] == waves["time"][10]
     assert len(waves["time"]) == len(read_wrdata(rewrite(tmp_path, lambda lines: None), ["v(out)"])["time"]) + 1
+
+
+# ------------------------------------------------------------------------------
+# Delays from clock edges
+# ------------------------------------------------------------------------------
+def toggling_wave(delays, period=100e-9):
+    """A 0/1 wave that crosses 0.5 delays[k] after edge k, ramping over 1 ns."""
+    time, wave, level = [0.0], [0.0], 0.0
+    for k, delay in enumerate(delays):
+        middle = k * period + delay
+        time += [middle - 0.5e-9, middle + 0.5e-9]
+        wave += [level, 1.0 - level]
+        level = 1.0 - level
+    time.append(len(delays) * period)
+    wave.append(level)
+    return np.array(time), np.array(wave)
+
+
+def test_crossing_delays_known():
+    delays = [3e-9, 7.5e-9, 4e-9, 12e-9]
+    time, wave = toggling_wave(delays)
+    found = crossing_delays(time, wave, np.arange(4) * 100e-9, 0.5, 50e-9)
+    assert found == pytest.approx(delays, abs=1e-15)
+
+
+def test_crossing_delays_window_and_edge_order():
+    time, wave = toggling_wave([3e-9, 60e-9, 4e-9])
+    edges = np.array([200e-9, 0.0, 100e-9])
+    found = crossing_delays(time, wave, edges, 0.5, 50e-9)
+    assert found == pytest.approx([3e-9, 4e-9], abs=1e-15)
+
+
+def test_crossing_delays_none():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        crossing_delays(time, np.zeros_like(time), [0.0], 0.5, 50e-9)
+    with pytest.raises(MeasureError):
+        crossing_delays(time, np.zeros(5), [0.0], 0.5, 50e-9)
