@@ -148,7 +148,10 @@ wrdata {data} v(v) v(vb) v(dvdd)
 
 # The held-phase networks come from the stability deck, whose clocked run
 # sets the levels of the nodes that only capacitors reach. Its loop-gain
-# sweeps are replaced by two noise sweeps.
+# sweeps are replaced by two noise sweeps, and its option line by the noise
+# deck's own.
+STABILITY_OPTIONS = ".option method=gear rshunt=1e10 noopiter"
+NOISE_OPTIONS     = ".option method=gear reltol=1e-4 rshunt=1e10 noopiter sparse"
 STABILITY_CUT = "  * ----------------------------------------------------------------------------\n  * Loop gains"
 NOISE_BLOCK = """\
   * held-phase noise, sparse solver (KLU gives wrong .noise results)
@@ -300,9 +303,7 @@ def comparator_figures(decision):
 def run_noise(folder):
     """Output noise of the held phase-1 and phase-2 networks of integrator 1."""
     folder.mkdir(parents=True, exist_ok=True)
-    text = deck_text("stability", [
-        (".option method=gear reltol=1e-4 rshunt=1e10 noopiter",
-         ".option method=gear reltol=1e-4 rshunt=1e10 noopiter sparse")])
+    text = deck_text("stability", [(STABILITY_OPTIONS, NOISE_OPTIONS)])
     if text.count(STABILITY_CUT) != 1:
         raise MeasureError("stability.sp has no single loop-gain section to replace")
     text = text.split(STABILITY_CUT)[0] + NOISE_BLOCK
