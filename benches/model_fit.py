@@ -101,14 +101,17 @@ Cvcb  vcb 0 20f
 * 0 V, then gmin and source stepping, lost it at ss_cold (-40 C, 1.08 V).
 .option method=gear rshunt=1e10 noopiter
 .control
+{control}
+.endc
+.end
+"""
+
+STEPS_CONTROL = """\
 set wr_singlescale
 set wr_vecnames
 save v(x1p) v(x1n) v(x2p) v(x2n)
 tran 1n {stop} 0 2n
-wrdata {data} v(x1p) v(x1n) v(x2p) v(x2n)
-.endc
-.end
-"""
+wrdata {data} v(x1p) v(x1n) v(x2p) v(x2n)"""
 
 COMPARATOR_DECK = """\
 * model fit, comparator offset and hysteresis
@@ -192,15 +195,19 @@ def trim_sources(code):
     return "\n".join(f"Vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else '0'}}}" for bit in range(6))
 
 
-def steps_deck(code, pattern, data):
-    """Deck of integrators 1 and 2 with the decisions forced to pattern."""
+def steps_deck(code, pattern, data, trim=None, control=None):
+    """Deck of integrators 1 and 2 with the decisions forced to pattern.
+    trim and control, when given, replace the trim bit sources and the
+    commands of the .control section."""
     high = ["{vdd}" if v > 0 else "0" for v in pattern]
     low = ["0" if v > 0 else "{vdd}" for v in pattern]
     at = lambda k: k * CLOCK_S + 10e-9     # noqa: E731
+    if control is None:
+        control = STEPS_CONTROL.format(stop=f"{(len(pattern) + 0.6) * CLOCK_S:.6e}", data=data)
     return STEPS_DECK.format(
         code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        v_points=pwl(high, at), vb_points=pwl(low, at), trim_sources=trim_sources(code),
-        stop=f"{(len(pattern) + 0.6) * CLOCK_S:.6e}", data=data)
+        v_points=pwl(high, at), vb_points=pwl(low, at),
+        trim_sources=trim_sources(code) if trim is None else trim, control=control)
 
 
 # ------------------------------------------------------------------------------
