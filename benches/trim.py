@@ -39,7 +39,8 @@ CLOCKS       = len(DECISIONS)
 # read 50 uV off the settled offset. A code change needs no settling clock:
 # the group right after one agreed within 1 uV with a run held at that code,
 # once integrator 1's leak at the other x1 level was allowed for. x2 can
-# reach its rail in the last groups, which integrator 1's steps do not see.
+# reach its rail from group 3 on, so integrator 2 is fitted on group 2.
+FIT_GROUP      = 2
 FIRST_GROUP    = 3
 SECOND_GROUP   = 4
 SEARCHED_GROUP = 5
@@ -154,7 +155,7 @@ def search_figures(x1, x2, codes):
     step = (first - second) / (FIRST_CODE - SECOND_CODE)
     if step <= 0:
         raise MeasureError(f"trim step {step} V is not positive")
-    a2, b2 = integrator2_fit(x1, x2, FIRST_GROUP)
+    a2, b2 = integrator2_fit(x1, x2, FIT_GROUP)
     return dict(first=first, second=second, step=step, gain=gain, a2=a2, b2=b2)
 
 
