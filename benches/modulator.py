@@ -20,6 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 from measure import MeasureError                 # noqa: E402
 from measure.bitstream import sinc3              # noqa: E402
 from measure.spectrum import read_bits           # noqa: E402

@@ -21,6 +21,7 @@ from measure import MeasureError                 # noqa: E402
 from measure.waves import read_wrdata            # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 from run_bench import run_deck                   # noqa: E402
 import controller                                # noqa: E402
 import model_fit                                 # noqa: E402

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# model.py  Model fit and long spectra at one corner
+# model_bench.py  Model fit and long spectra at one corner
 # ==============================================================================
 """Fits the real-number model at the corner that signoff sets, then runs a
 1 kHz tone (1015.625 Hz, coherent) for 2^16 clocks at each amplitude of the
@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 from measure import MeasureError                 # noqa: E402
 import model_fit                                 # noqa: E402
 import model_spectra                             # noqa: E402

@@ -405,7 +405,7 @@ def fit(folder, seed=1, noise=True):
 
 
 def write_parameters(parameters, path, corner):
-    lines = [f"# bhiloop model parameters, fitted at {corner} by benches/model_fit.py"]
+    lines = [f"# bhiloop model parameters, fitted at {corner} by model/model_fit.py"]
     lines += [f"{name:<12} {value:.9g}" for name, value in parameters.items()]
     Path(path).write_text("\n".join(lines) + "\n")
 

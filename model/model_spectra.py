@@ -2,7 +2,7 @@
 # ==============================================================================
 # model_spectra.py  SNDR against amplitude of the model
 # ==============================================================================
-"""python3 benches/model_spectra.py PARAMS
+"""python3 model/model_spectra.py PARAMS
 
 Runs the real-number model with the parameter file PARAMS at every amplitude
 of the default list, in the folder SIGNOFF_DIR (default the current one), and
