@@ -88,7 +88,7 @@ Vtrim0 trim0 0 0
 * ------------------------------------------------------------------------------
 Xladder vrefp vrefn vcm vtl vth 0 ladder
 Xbias   ibias ib1 ib2 vocm avdd 0 bias
-Xclock  clk cal p1 p1b p2 p2b p1e p1eb p2e p2eb p1s p1sb p1c p1cb dvdd 0 clockgen
+Xclock  clk cal p1 p1b p2 p2b p1e p1eb p2e p1s p1sb p1c dvdd 0 clockgen
 Xint1 vinp vinn vcm vtl vth l1p l1n x1p x1n vocm ib1
 + p1 p1b p2 p2b p1e p2e p1s p1sb p1c
 + trim5 trim4 trim3 trim2 trim1 trim0 avdd dvdd 0 integrator1

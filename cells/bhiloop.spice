@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 Xladder vrefp vrefn vcm vtl vth vss ladder
 Xbias   ibias ib1 ib2 vocm avdd vss bias
-Xclock  clk cal p1 p1b p2 p2b p1e p1eb p2e p2eb p1s p1sb p1c p1cb dvdd vss clockgen
+Xclock  clk cal p1 p1b p2 p2b p1e p1eb p2e p1s p1sb p1c dvdd vss clockgen
 
 * ------------------------------------------------------------------------------
 * Loop
