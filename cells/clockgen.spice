@@ -8,7 +8,7 @@
 * Clock and mode inputs
 * ------------------------------------------------------------------------------
 
-* minimum input, about 2 fF on the 1 kohm clock source
+* minimum inverter for ckb; clk itself also drives the x1 request
 XMckn    ckb    clk    vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 XMckp    ckb    clk    dvdd   dvdd   sg13_lv_pmos w=1u   l=0.13u
 
