@@ -13,7 +13,7 @@ bhiloop start-up on a supply ramp with the clock running
 
 * While the supply passes 0.6 to 0.95 V the clock generator and the comparator
 * switch faster than 1 V/ns up to 33 ns after a clk edge (a run of this deck
-* with a 0.3 ns step ceiling, tt, ss_cold and ff_hot), past the 7.35 ns that
+* with a 0.3 ns step ceiling, tt, ss_cold and ff_hot), past the windows that
 * edge_steps.inc covers, and a 0.5 ns step across the comparator's decision
 * at ff_hot, 0.72 V ended the run (Design failures, section 20). The same
 * 0.35 ns breakpoint grid goes on to 35.35 ns after each edge while the supply

@@ -510,3 +510,60 @@ input through the integrator gain. Only the summing node's noise is stored:
 Cs1 leaves the node holding Cs1 times that voltage, while the output's own
 noise in that phase is gone by the next sample. The output-referred figure
 read five times too high.
+
+## 22. Trim offset read before the loop had settled
+
+The trim bench read each code's offset from clocks 8 to 11 of its run, after
+two groups of start-up clocks. When the three runs of a sample became one
+transient, with codes 32 and 0 read one after the other and code 32 read
+again at the end, the groups after the first read could be compared. At tt
+(mismatch sample 1) clocks 8 to 11 read 0.7129 mV and the four groups after
+them 0.6634, 0.6622, 0.6620 and 0.6617 mV, so the old figure carried about
+50 uV of start-up, of either sign and 4 to 80 uV over the 8 samples. A code
+change needs no settling group of its own: the group after a change agreed
+within 1 uV with a run held at that code, once integrator 1's leak at the
+other x1 level was allowed for.
+
+Fix: three groups of start-up at code 32, then the groups of codes 32, 0,
+the searched code and 32 again. The repeat at code 32 agreed with the first
+read within 5 to 18 uV at tt, within 32 uV at every corner, and the bench
+prints the difference.
+
+## 23. Integrator 2 fit on a railed x2
+
+The first run of the one-transient trim bench at ff_hot stopped at mismatch
+sample 1 with a degenerate fit of integrator 2 (a2 or b2 not positive). The
+fit had moved with the first read group to clocks 12 to 15, and the forced
+decision pattern walks x2 to its rail by then in every ff_hot sample and in
+some tt samples. A railed OTA2 gives no charge step, so the fit had nothing
+to read. Integrator 1's steps are not affected, because Cs2 samples x1
+against VOCM and leaves x1 before OTA2 takes the charge.
+
+Fix: integrator 2 is fitted on clocks 8 to 11, as before, where x2 is still
+off its rail at every corner and sample. The bench fails when the fit is
+degenerate, as it did here.
+
+## 24. Comparator decision beyond the breakpoint grid
+
+The grid of section 18 ended 7.35 ns after each clk edge. Section 20 had
+already seen the comparator's output latch switch 9.7 ns after the edge at
+ss_cold near the end of the supply ramp (1.055 V), where steps of up to
+0.67 ns were taken, and a step of about that length across a latch
+decision is what ended the runs of sections 4 and 20. With the clock
+generator of 77 MOS, 40-clock runs of the modulator deck (+0.4, core
+extracted) read the bitstream switching 6.24 to 6.67 ns after the 50% point
+of the rising clk edge at tt, 5.54 to 5.86 ns at ff_hot and 8.10 to
+10.44 ns at ss_cold. The spread at ss_cold is the latch's regeneration,
+which takes longer the smaller x2 is. No run had stopped there, because the
+steps after the grid happened to grow slowly enough.
+
+Fix: three more pulse sources, rising edges only, carry the grid on to
+11.55 ns after each rising edge, 1 ns past the latest bitstream change seen
+at ss_cold. In the same 40-clock runs this cost 4.7% more Newton iterations
+at tt (64,164 against 61,280), and the runs at tt, ss_cold and ff_hot went
+through. The modulator bench prints the shortest and longest clock-to-bs
+delay at every corner (bs_delay_min_ns, bs_delay_max_ns), so a later delay
+shows where the grid must move. A diagnostic run of the same deck with no
+grid at all, on the earlier clock generator, had stopped with 'timestep too
+small' at 4.69 us (24 clocks); on the new one it ran 40 clocks with 12%
+fewer iterations than with the grid.
