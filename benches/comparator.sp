@@ -1,6 +1,6 @@
 * comparator testbench
 * ==============================================================================
-* comparator.sp  Decision time, polarity and kickback of the comparator
+* comparator.sp  Decision time, polarity, kickback and glitch of the comparator
 * ==============================================================================
 
 .param period = 195.3125n
@@ -35,6 +35,17 @@ Cinn   inn    0     1p
 Xcmp inp inn clk v vb dvdd 0 comparator
 
 * ------------------------------------------------------------------------------
+* Glitch in the tenth clock
+* ------------------------------------------------------------------------------
+
+* A conductance that ramps on 1 ns into the evaluation pulls both StrongARM
+* outputs low together and holds them there to the end of the run. It loads
+* nothing before then, so the earlier figures are unchanged.
+Vforce force  0     pwl(0 0 {10*period+1n} 0 {10*period+1.2n} 1)
+Bforca xcmp.outa 0  i=v(force)*v(xcmp.outa)/200
+Bforcb xcmp.outb 0  i=v(force)*v(xcmp.outb)/200
+
+* ------------------------------------------------------------------------------
 * Loads and probe
 * ------------------------------------------------------------------------------
 
@@ -43,10 +54,10 @@ Cvb    vb     0     20f
 Bkick  kick   0     v=v(inp)-v(inn)
 
 .option method=gear reltol=1e-4
-.save v(dvdd) v(clk) v(v) v(vb) v(kick) i(Vdvdd)
+.save v(dvdd) v(clk) v(v) v(vb) v(kick) v(xcmp.outa) v(xcmp.outb) i(Vdvdd)
 
 .control
-tran 5p 1900n
+tran 5p 2000n
 let vh = 0.5*v(dvdd)[0]
 let tp = 195.3125e-9
 let expect = vector(8)
@@ -97,10 +108,24 @@ let t3 = 3*tp
 meas tran iddavg avg i(Vdvdd) from=$&t1 to=$&t3 > /dev/null
 let idd_ua = -1e6*iddavg
 
+* both StrongARM outputs low, then v and vb
+let t4 = 10*tp + 10e-9
+let t5 = 10*tp + 44e-9
+meas tran outamax max v(xcmp.outa) from=$&t4 to=$&t5 > /dev/null
+meas tran outbmax max v(xcmp.outb) from=$&t4 to=$&t5 > /dev/null
+meas tran vmax max v(v) from=$&t4 to=$&t5 > /dev/null
+meas tran vbmax max v(vb) from=$&t4 to=$&t5 > /dev/null
+compose glitchout values ($&outamax) ($&outbmax)
+compose glitchv values ($&vmax) ($&vbmax)
+let glitch_outputs_mv = 1e3*vecmax(glitchout)
+let glitch_v_vb_mv = 1e3*vecmax(glitchv)
+
 echo "decision_ns = $&decision_ns"
 echo "wrong_decisions = $&wrong"
 echo "kickback_mv = $&kickback_mv"
 echo "idd_ua = $&idd_ua"
+echo "glitch_outputs_mv = $&glitch_outputs_mv"
+echo "glitch_v_vb_mv = $&glitch_v_vb_mv"
 .endc
 
 .end

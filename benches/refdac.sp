@@ -15,6 +15,7 @@ Vrefp  vrefp  0     0.55
 Vrefn  vrefn  0     0.05
 Vcm    cm     0     0.3
 Vp2    p2     0     dc {vdd} pulse(0 {vdd} {half+3n} 0.3n 0.3n {half-6n} {period})
+Vp2b   p2b    0     dc 0     pulse({vdd} 0 {half+3n} 0.3n 0.3n {half-6n} {period})
 
 * ------------------------------------------------------------------------------
 * Comparator decision, set 10 ns into phase 1
@@ -28,7 +29,7 @@ Vvb    vb     0     dc 0 pwl(0.0000n 0 205.3125n 0 205.6125n {vdd} 400.6250n {vd
 +                       596.2375n 0 791.2500n 0 791.5500n {vdd} 986.5625n {vdd} 986.8625n 0 1181.8750n 0
 +                       1182.1750n 0 1377.1875n 0 1377.4875n {vdd})
 
-Xdac v vb p2 vrefp vrefn l1p l1n l2p l2n bs dvdd 0 refdac
+Xdac v vb p2 p2b vrefp vrefn l1p l1n l2p l2n bs dvdd 0 refdac
 
 * ------------------------------------------------------------------------------
 * Sampling capacitors, summing-node side at VCM
@@ -75,12 +76,23 @@ let r5 = (v(l1p) - 0.05)/10u
 let r6 = (v(l1n) - 0.55)/10u
 let r7 = (v(l2p) - 0.05)/10u
 let r8 = (v(l2n) - 0.55)/10u
+
 compose ron1 values ($r1) ($r2) ($&r5) ($&r6)
 compose ron2 values ($r3) ($r4) ($&r7) ($&r8)
 let ron_l1_max_ohm = vecmax(ron1)
 let ron_l2_max_ohm = vecmax(ron2)
 set ron_l1_max_ohm = $&ron_l1_max_ohm
 set ron_l2_max_ohm = $&ron_l2_max_ohm
+
+* drives with v and vb both low, as after a comparator glitch
+alter Vvb dc=0
+op
+let dplow = v(xdac.dp)
+let dnlow = v(xdac.dn)
+compose drives values ($&dplow) ($&dnlow)
+let both_low_drive_mv = 1e3*vecmax(drives)
+set both_low_drive_mv = $&both_low_drive_mv
+alter Vvb dc=$vd
 
 * plates at the end of every phase 2
 tran 10p 1560n
@@ -106,6 +118,28 @@ while n le 7
 end
 let plate_deviation_max_mv = 1e3*vecmax(deviation)
 
+* time from p2 rising until every plate stays within 0.1 mV of its level
+let settle1 = vector(7)
+let settle2 = vector(7)
+let tol = 1e-4
+let n = 1
+while n le 7
+  let tstart = n*tp + 0.5*tp + 3.15e-9
+  let tend = (n+1)*tp - 4e-9
+  let hi = 0.05 + 0.5*bits[n]
+  let lo = 0.6 - hi
+  let window = (time gt tstart)*(time lt tend)
+  let out1 = (abs(v(l1p) - hi) gt tol) + (abs(v(l1n) - lo) gt tol)
+  let out2 = (abs(v(l2p) - hi) gt tol) + (abs(v(l2n) - lo) gt tol)
+  let last1 = vecmax((out1 gt 0)*window*time)
+  let last2 = vecmax((out2 gt 0)*window*time)
+  let settle1[n-1] = (last1 - tstart)*(last1 gt tstart)
+  let settle2[n-1] = (last2 - tstart)*(last2 gt tstart)
+  let n = n + 1
+end
+let settle_l1_ns = 1e9*vecmax(settle1)
+let settle_l2_ns = 1e9*vecmax(settle2)
+
 * dp and dn both above half supply
 meas tran overint integ v(over) from=0 to=1560n > /dev/null
 let drive_overlap_ns = 1e9*overint
@@ -122,6 +156,9 @@ echo "ron_l1_max_ohm = $ron_l1_max_ohm"
 echo "ron_l2_max_ohm = $ron_l2_max_ohm"
 echo "plate_deviation_max_mv = $&plate_deviation_max_mv"
 echo "drive_overlap_ns = $&drive_overlap_ns"
+echo "both_low_drive_mv = $both_low_drive_mv"
+echo "settle_l1_ns = $&settle_l1_ns"
+echo "settle_l2_ns = $&settle_l2_ns"
 echo "idd_ua = $&idd_ua"
 echo "irefp_ua = $&irefp_ua"
 .endc

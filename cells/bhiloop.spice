@@ -20,7 +20,7 @@ Xint1 vinp vinn vcm vtl vth l1p l1n x1p x1n vocm ib1
 + trim5 trim4 trim3 trim2 trim1 trim0 avdd dvdd vss integrator1
 Xint2 x1p x1n l2p l2n x2p x2n vocm ib2 p1 p1b p2 p2b p1e p1eb p2e avdd vss integrator2
 Xcomp x2p x2n p1 v vb dvdd vss comparator
-Xdac  v vb p2 vrefp vrefn l1p l1n l2p l2n bs dvdd vss refdac
+Xdac  v vb p2 p2b vrefp vrefn l1p l1n l2p l2n bs dvdd vss refdac
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads of the long runs

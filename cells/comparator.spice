@@ -1,5 +1,5 @@
 * ==============================================================================
-* comparator.spice  StrongARM comparator with NAND set-reset latch
+* comparator.spice  StrongARM comparator with NOR set-reset latch
 * ==============================================================================
 
 .subckt comparator inp inn clk v vb dvdd vss
@@ -41,31 +41,29 @@ XMria   dia   clk   dvdd  dvdd  sg13_lv_pmos w=0.5u l=0.13u
 XMrib   dib   clk   dvdd  dvdd  sg13_lv_pmos w=0.5u l=0.13u
 
 * ------------------------------------------------------------------------------
-* Output buffers
+* Output inverters
 * ------------------------------------------------------------------------------
 
 * the latch gates load outa and outb by its state, so inverters isolate them to avoid hysteresis
-XMbana  ba    outa  vss   vss   sg13_lv_nmos w=0.5u l=0.13u
-XMbapa  ba    outa  dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
-XMbbna  bb    outb  vss   vss   sg13_lv_nmos w=0.5u l=0.13u
-XMbbpa  bb    outb  dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
-* second stage sized for the latch gates
-XMsetn  set   ba    vss   vss   sg13_lv_nmos w=1u   l=0.13u
-XMsetp  set   ba    dvdd  dvdd  sg13_lv_pmos w=2u   l=0.13u
-XMrstn  rst   bb    vss   vss   sg13_lv_nmos w=1u   l=0.13u
-XMrstp  rst   bb    dvdd  dvdd  sg13_lv_pmos w=2u   l=0.13u
+XMiana  ia    outa  vss   vss   sg13_lv_nmos w=0.5u l=0.13u
+XMiapa  ia    outa  dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
+XMibna  ib    outb  vss   vss   sg13_lv_nmos w=0.5u l=0.13u
+XMibpa  ib    outb  dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
 
 * ------------------------------------------------------------------------------
-* Set-reset latch, outa low sets v
+* NOR set-reset latch, outa low sets v
 * ------------------------------------------------------------------------------
 
-XMsna   v     set   sna   vss   sg13_lv_nmos w=1u   l=0.13u
-XMsnb   sna   vb    vss   vss   sg13_lv_nmos w=1u   l=0.13u
-XMspa   v     set   dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
-XMspb   v     vb    dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
-XMrna   vb    rst   rna   vss   sg13_lv_nmos w=1u   l=0.13u
-XMrnb   rna   v     vss   vss   sg13_lv_nmos w=1u   l=0.13u
-XMrpa   vb    rst   dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
-XMrpb   vb    v     dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
+* If both StrongARM outputs fall, ia and ib pull v and vb low together, so
+* neither DAC drive can turn on. The latch holds while ia and ib are low.
+XMvna   v     ib    vss   vss   sg13_lv_nmos w=1u   l=0.13u
+XMvnb   v     vb    vss   vss   sg13_lv_nmos w=1u   l=0.13u
+* series pull-ups doubled for the stack, the late input next to the output
+XMvpa   v     vb    vps   dvdd  sg13_lv_pmos w=2u   l=0.13u
+XMvpb   vps   ib    dvdd  dvdd  sg13_lv_pmos w=2u   l=0.13u
+XMvbna  vb    ia    vss   vss   sg13_lv_nmos w=1u   l=0.13u
+XMvbnb  vb    v     vss   vss   sg13_lv_nmos w=1u   l=0.13u
+XMvbpa  vb    v     vbps  dvdd  sg13_lv_pmos w=2u   l=0.13u
+XMvbpb  vbps  ia    dvdd  dvdd  sg13_lv_pmos w=2u   l=0.13u
 
 .ends comparator

@@ -2,44 +2,54 @@
 * refdac.spice  One-bit reference DAC with plate switches
 * ==============================================================================
 
-.subckt refdac v vb p2 vrefp vrefn l1p l1n l2p l2n bs dvdd vss
+.subckt refdac v vb p2 p2b vrefp vrefn l1p l1n l2p l2n bs dvdd vss
 
 * ------------------------------------------------------------------------------
-* Drive gating
+* Decision inverters
 * ------------------------------------------------------------------------------
 
-* dp = p2 and v, inverter sized for about 0.15 pF of switch gates
-XMdpna  dpb   p2    dps   vss   sg13_lv_nmos w=2u   l=0.13u
-XMdpnb  dps   v     vss   vss   sg13_lv_nmos w=2u   l=0.13u
-XMdppa  dpb   p2    dvdd  dvdd  sg13_lv_pmos w=2u   l=0.13u
-XMdppb  dpb   v     dvdd  dvdd  sg13_lv_pmos w=2u   l=0.13u
-XMdpn   dp    dpb   vss   vss   sg13_lv_nmos w=3u   l=0.13u
-XMdpp   dp    dpb   dvdd  dvdd  sg13_lv_pmos w=6u   l=0.13u ng=2
+* One gate gives p2 and v only from p2b and the inverse of v. vb is not that
+* inverse when a comparator glitch leaves v and vb both low, and both drives
+* would then turn on, so v and vb are inverted here.
+* vi also drives the bitstream stage, so it is twice the size of vbi
+XMvin   vi    v     vss   vss   sg13_lv_nmos w=1u   l=0.13u
+XMvip   vi    v     dvdd  dvdd  sg13_lv_pmos w=2u   l=0.13u
+XMvbin  vbi   vb    vss   vss   sg13_lv_nmos w=0.5u l=0.13u
+XMvbip  vbi   vb    dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
+
+* ------------------------------------------------------------------------------
+* Drives
+* ------------------------------------------------------------------------------
+
+* dp = p2 and v, a NOR of p2b and vi into about 0.25 pF of switch gates
+* pull-down on p2b sized for a fast turn-off ahead of phase 1, the one on vi
+* only holds dp low
+XMdpna  dp    p2b   vss   vss   sg13_lv_nmos w=3u   l=0.13u
+XMdpnb  dp    vi    vss   vss   sg13_lv_nmos w=1u   l=0.13u
+* stacked pull-ups, the p2b device next to the output, so dp reaches half
+* supply 0.2 ns after p2 at ss_cold
+XMdppa  dp    p2b   dps   dvdd  sg13_lv_pmos w=8u   l=0.13u ng=2
+XMdppb  dps   vi    dvdd  dvdd  sg13_lv_pmos w=8u   l=0.13u ng=2
 
 * dn = p2 and vb
-XMdnna  dnb   p2    dns   vss   sg13_lv_nmos w=2u   l=0.13u
-XMdnnb  dns   vb    vss   vss   sg13_lv_nmos w=2u   l=0.13u
-XMdnpa  dnb   p2    dvdd  dvdd  sg13_lv_pmos w=2u   l=0.13u
-XMdnpb  dnb   vb    dvdd  dvdd  sg13_lv_pmos w=2u   l=0.13u
-XMdnn   dn    dnb   vss   vss   sg13_lv_nmos w=3u   l=0.13u
-XMdnp   dn    dnb   dvdd  dvdd  sg13_lv_pmos w=6u   l=0.13u ng=2
+XMdnna  dn    p2b   vss   vss   sg13_lv_nmos w=3u   l=0.13u
+XMdnnb  dn    vbi   vss   vss   sg13_lv_nmos w=1u   l=0.13u
+XMdnpa  dn    p2b   dns   dvdd  sg13_lv_pmos w=8u   l=0.13u ng=2
+XMdnpb  dns   vbi   dvdd  dvdd  sg13_lv_pmos w=8u   l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
 * Switches to vrefp
 * ------------------------------------------------------------------------------
 
-* NMOS L=0.5u for its lower threshold, about 16.7 kohm um at 0.55 V (switch_ron_ss_cold.csv)
-* the PMOS barely conducts at 0.55 V and ss_cold, it only helps at the faster corners
+* NMOS L=0.5u for its lower threshold, about 16.7 kohm um at 0.55 V (switch_ron_ss_cold.csv).
+* A PMOS beside it barely conducts at ss_cold, where the NMOS alone holds the
+* plate within 0.1 mV 7.6 ns after p2 rises, so none is fitted.
 XMl1ppn l1p   dp    vrefp vss   sg13_lv_nmos w=24u  l=0.5u  ng=4
-XMl1ppp l1p   dpb   vrefp dvdd  sg13_lv_pmos w=4u   l=0.13u
 XMl1npn l1n   dn    vrefp vss   sg13_lv_nmos w=24u  l=0.5u  ng=4
-XMl1npp l1n   dnb   vrefp dvdd  sg13_lv_pmos w=4u   l=0.13u
 
-* 0.25 pF plates, 2 kohm at ss_cold settles within a few ns
+* 0.25 pF plates, 2 kohm at ss_cold settles within 0.1 mV in 4.1 ns
 XMl2ppn l2p   dp    vrefp vss   sg13_lv_nmos w=6u   l=0.5u
-XMl2ppp l2p   dpb   vrefp dvdd  sg13_lv_pmos w=1u   l=0.13u
 XMl2npn l2n   dn    vrefp vss   sg13_lv_nmos w=6u   l=0.5u
-XMl2npp l2n   dnb   vrefp dvdd  sg13_lv_pmos w=1u   l=0.13u
 
 * ------------------------------------------------------------------------------
 * Switches to vrefn
@@ -57,9 +67,7 @@ XMl2nn  l2n   dp    vrefn vss   sg13_lv_nmos w=1u   l=0.13u
 * ------------------------------------------------------------------------------
 
 * 0.1 pF bitstream load
-XMbs1n  bsb   v     vss   vss   sg13_lv_nmos w=0.5u l=0.13u
-XMbs1p  bsb   v     dvdd  dvdd  sg13_lv_pmos w=1u   l=0.13u
-XMbs2n  bs    bsb   vss   vss   sg13_lv_nmos w=2u   l=0.13u
-XMbs2p  bs    bsb   dvdd  dvdd  sg13_lv_pmos w=4u   l=0.13u
+XMbsn   bs    vi    vss   vss   sg13_lv_nmos w=2u   l=0.13u
+XMbsp   bs    vi    dvdd  dvdd  sg13_lv_pmos w=4u   l=0.13u
 
 .ends refdac

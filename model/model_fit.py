@@ -90,7 +90,7 @@ Xint1 vinp vinn vcm vtl vth l1p l1n x1p x1n vocm ib1
 + p1 p1b p2 p2b p1e p2e p1s p1sb p1c
 + trim5 trim4 trim3 trim2 trim1 trim0 avdd dvdd 0 integrator1
 Xint2 x1p x1n l2p l2n x2p x2n vocm ib2 p1 p1b p2 p2b p1e p1eb p2e avdd 0 integrator2
-Xdac  v vb p2 vrefp vrefn l1p l1n l2p l2n bs dvdd 0 refdac
+Xdac  v vb p2 p2b vrefp vrefn l1p l1n l2p l2n bs dvdd 0 refdac
 Xcomp x2p x2n p1 vc vcb dvdd 0 comparator
 Cvc   vc  0 20f
 Cvcb  vcb 0 20f
