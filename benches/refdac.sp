@@ -76,7 +76,6 @@ let r5 = (v(l1p) - 0.05)/10u
 let r6 = (v(l1n) - 0.55)/10u
 let r7 = (v(l2p) - 0.05)/10u
 let r8 = (v(l2n) - 0.55)/10u
-
 compose ron1 values ($r1) ($r2) ($&r5) ($&r6)
 compose ron2 values ($r3) ($r4) ($&r7) ($&r8)
 let ron_l1_max_ohm = vecmax(ron1)
