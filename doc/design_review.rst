@@ -64,9 +64,10 @@ that shows it.
    * - R6
      - CI time left out the fault stage and the drawn block.
      - minor
-     - Model and agreement benches are separate, the CMFB fault aims at the
-       short stability bench, and the model fault at the model bench, not at
-       the agreement bench.
+     - The model bench keeps the fit and the long spectra. The modulator
+       bench prints the agreement, from a fit without the noise run, so no
+       whole-loop run is repeated. The CMFB fault aims at the start-up bench,
+       one run a corner, and the model fault at the model bench.
      - bench CPU times in the README.
    * - R7
      - Noise budget lines misassigned.
@@ -115,8 +116,14 @@ that shows it.
        outputs fall together, and a late decision could overlap the DAC
        drives.
      - noted
-     - Drives are gated with phase 2 only.
-     - modulator bench prints ``drive_overlap_ns``, which must be zero.
+     - Drives are gated with phase 2 only. The latch is now a NOR latch fed
+       by one inverter a side, so a glitch leaves v and vb both low, and each
+       drive is a NOR of p2b and the inverted decision, so both low turns
+       both drives off.
+     - row drive_overlap (modulator bench, 0 ns); rows
+       comparator_glitch_levels and dac_both_low_drives (100 mV), where the
+       comparator bench forces the glitch and the DAC bench holds v and vb
+       low.
 
 2. Second review
 ================
@@ -240,9 +247,10 @@ and the run that now covers it.
        lost, because the ties followed the railed loop past the supply and
        forward-biased the sense nodes' junctions; each tie is now held
        within the supply (Design failures, section 19).
-     - faults ota1_cmfb_swap (LVS of the core) and ota2_cmfb_swap
-       (cmfb_phase_margin), both caught in the clean-clone CI run named in
-       the README, section 3.
+     - faults ota1_cmfb_swap (LVS of the core) and ota2_cmfb_swap, both
+       caught in the clean-clone CI run named in the README, section 3. The
+       OTA2 swap is now aimed at startup_cm_error (D8); cmfb_phase_margin
+       caught it at every condition before.
    * - C7
      - OTA2's output common mode sat 14 to 30 mV below VOCM.
      - minor
@@ -270,3 +278,90 @@ and the run that now covers it.
      - VOCM is a 60 kohm source with 2 pF, VCM carries 2 pF and the trim taps
        1 pF with a 12 to 15 mV dip, and the leak charge is 6 aC.
      - read against the netlists.
+
+4. Review of the model, the trim controller and the drawn core
+==============================================================
+
+The model, the trim controller with its flow, the datasheet and the drawn
+core of integrator 1 were reviewed by reading them, by a clean-clone CI run,
+by the model's bitstreams analysed at tones, amplitudes and seeds that its
+bench does not use, by the kit's DRC decks run on the core, and by small
+deliberate bugs put into a copy of the controller. The table gives the
+findings on simulation cost and on the controller. D1 to D6, D11 and D13
+(noise, the model's limits, the core's drawing and the settling curve) are
+not built yet; the peak SNDR row that they bear on stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D7
+     - At ss_cold near 1.055 V the comparator's latch switches up to 9.7 ns
+       after the clock edge, past the end of the breakpoint grid at
+       7.35 ns.
+     - serious
+     - The grid goes on to 11.55 ns after each rising edge, 1 ns past the
+       latest bitstream change that 40-clock runs read at ss_cold
+       (10.44 ns), from a table of event times per corner in
+       benches/edge_steps.inc (Design failures, section 24). The cost was
+       4.7% more Newton iterations at tt.
+     - every clocked bench at every corner in the sign-off run; the
+       modulator bench prints bs_delay_min_ns and bs_delay_max_ns, so a
+       later decision shows where the grid must move.
+   * - D8
+     - The clean-clone CI run of 1c7d780 took 540 CPU minutes and 88
+       minutes on 8 cores. The agreement bench repeated the modulator
+       bench's six whole-loop runs and the stability bench ran at reltol
+       1e-4.
+     - serious
+     - The modulator bench prints model_agreement, with the model fitted at
+       its corner from the charge steps and the comparator and run with its
+       noise off; the agreement bench is gone. The stability bench runs at
+       the default tolerances, one trim run a sample, and the planted OTA2
+       swap is aimed at the start-up row.
+     - CPU per bench and CI total in the README, section 4.
+   * - D9
+     - 14 of 17 small bugs put into a copy of the controller were caught.
+       The code-63 guard testing trim instead of the decided bit, the
+       removed reset-release synchroniser and a ones counter one bit short
+       passed, and the reset test checked unknown bits only.
+     - minor
+     - Logic bench cases at -14.70 mV (the last trial at code 63 is
+       rejected, then the rounding windows keep 63) and with bs stuck high
+       for the whole search (code 0, every window counting 16384). The reset
+       test checks cal 1, trim 32 and done 0 in reset and on the two edges
+       after release, and, with ready high at release, up to the first code
+       change on edge 16660.
+     - logic bench (trim_logic_bench) and reset test (trim_logic_reset,
+       trim_logic_reset_values). In copies of the controller, the guard bug
+       gave 4 failed checks, a counter one bit short 5, a removed cal reset
+       value 22 and 27 value errors, a removed release synchroniser 2 value
+       errors. A ones register one bit short beside a full-width sum cannot
+       change the search and is not caught.
+   * - D10
+     - ready was a whole false path, the bs input delays were not measured,
+       and the flow neither checked parasitic annotation nor judged slew,
+       capacitance and fanout.
+     - minor
+     - ready keeps a bound of one clock period with set_max_delay
+       -ignore_clock_latency and no hold check. The bs input delays are the
+       modulator bench's shortest clock-to-bs delay at ff_hot and longest at
+       ss_cold. The flow fails on a loaded net without parasitics and prints
+       the three violation counts.
+     - flow rows trim_logic_slew, trim_logic_capacitance and
+       trim_logic_fanout, the slack rows, and bs_delay_min_ns and
+       bs_delay_max_ns of the modulator bench.
+   * - D12
+     - Comments stated a 1.6 ns decision (3.6 ns), 332 to 61 fingers (400
+       to 64), kohm/sq for kohm um, x1 from 0.34 to 0.94 V (0.33 to 0.87),
+       a 1 kohm clock source that only the clock generator's bench has, and
+       a pair length kept long for 1/f noise at 0.5 um.
+     - minor
+     - Corrected.
+     - read against the netlists and the crossed-corner record.
