@@ -11,15 +11,16 @@
 * about 0.2 ns (Design failures, sections 4, 18 and 24).
 *
 * Event times after the 50% point of clk, which lies 0.5 ns after the
-* source's edge starts (clock generator bench, 40-clock modulator runs):
+* source's edge starts (clock generator bench, modulator bench):
 *
 *   corner    first phase edge   last phase edge   bs after rising edge
-*   tt        0.50 ns            5.70 ns            6.24 to 6.67 ns
-*   ss_cold   0.76 ns            7.04 ns            8.10 to 10.44 ns
-*   ff_hot    0.37 ns            5.17 ns            5.54 to 5.86 ns
+*   tt        0.50 ns            5.70 ns            6.19 to 7.24 ns
+*   ss_cold   0.76 ns            7.04 ns            7.96 to 10.96 ns
+*   ff_hot    0.37 ns            5.17 ns            5.50 to 6.00 ns
 *
-* bs follows the latch by one inverter, and the latch decides later the
-* smaller x2 is, so the rising-edge window ends 1 ns past the latest bs.
+* bs follows the latch by two inverters, and the latch decides later the
+* smaller x2 is. The rising-edge window ends 0.6 ns past the latest bs
+* change, about 1 ns past the latest decision.
 * Move the windows with the clock generator's and comparator's delays.
 * The including deck sets tclk and tedge, the time of its first rising clk
 * edge.

@@ -29,11 +29,11 @@ set_load             0.04 [all_outputs]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# bs changes 5.5 ns after the rising edge at the earliest (ff_hot) and
-# 10.5 ns at the latest (ss_cold), from the modulator bench's bs_delay_min_ns
-# and bs_delay_max_ns (5.538 and 10.409 ns), rounded outward.
-set_input_delay {*}$outside -min 5.5 [get_ports bs]
-set_input_delay {*}$outside -max 10.5 [get_ports bs]
+# bs changes 5.0 ns after the rising edge at the earliest (ff_hot) and
+# 11.5 ns at the latest (ss_cold): the modulator bench's bs_delay_min_ns and
+# bs_delay_max_ns (5.498 and 10.964 ns), rounded outward to 0.5 ns.
+set_input_delay {*}$outside -min 5.0 [get_ports bs]
+set_input_delay {*}$outside -max 11.5 [get_ports bs]
 
 # The reset is released by a register on this clock at chip level, so its
 # recovery and removal are timed against these delays.
