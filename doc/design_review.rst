@@ -306,9 +306,10 @@ signoff/pending.
        after the clock edge, past the end of the breakpoint grid at
        7.35 ns.
      - serious
-     - The grid goes on to 11.55 ns after each rising edge, 1 ns past the
-       latest bitstream change that 40-clock runs read at ss_cold
-       (10.44 ns), from a table of event times per corner in
+     - The grid goes on to 11.55 ns after each rising edge, about 1 ns
+       past the latest latch decision at ss_cold (bs, two inverters later,
+       changed up to 10.96 ns after the clock's 50% point in the CI run of
+       7feb86a), from a table of event times per corner in
        benches/edge_steps.inc (Design failures, section 24). The cost was
        4.7% more Newton iterations at tt.
      - every clocked bench at every corner in the sign-off run; the
@@ -324,7 +325,11 @@ signoff/pending.
        its corner from the charge steps and the comparator and run with its
        noise off; the agreement bench is gone. The stability bench runs at
        the default tolerances, one trim run a sample, and the planted OTA2
-       swap is aimed at the start-up row.
+       swap is aimed at the start-up row. The clock generator has 77 MOS
+       (118), the comparator 23 (27) and the DAC 22 (28), 312 in the whole
+       loop. The clean-clone CI run of 7feb86a took 218 CPU minutes and
+       35.3 minutes; the 180 CPU minutes aimed at are not reached and stand
+       in signoff/pending.
      - CPU per bench and CI total in the README, section 4.
    * - D9
      - 14 of 17 small bugs put into a copy of the controller were caught.

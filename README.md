@@ -35,11 +35,11 @@ The blocks are listed in the table below, one file each under cells/.
 | Block | File | Contents |
 |---|---|---|
 | OTA1, OTA2 | ota1.spice, ota2.spice | two-stage Miller, PMOS input, NMOS second stage (cascoded in OTA1), rppd nulling resistor, two switched-capacitor CMFB loops |
-| comparator | comparator.spice | StrongARM, NMOS input pair, buffered NAND SR latch |
-| refdac | refdac.spice | phase-2 gating of v and vb, reference switches of both integrators |
+| comparator | comparator.spice | StrongARM, NMOS input pair, one inverter a side into a NOR SR latch |
+| refdac | refdac.spice | decision inverters, phase-2 NOR drives, reference switches of both integrators (NMOS only to vrefp) |
 | trimdac | trimdac.spice | 6-bit binary cap_cmim array per side (unit 3.8 fF), tap multiplexers, bottom-plate switches; written by gen_trimdac.py |
 | ladder | ladder.spice | 16-segment rppd divider, VCM and the trim taps, cmim decoupling |
-| clockgen | clockgen.spice | non-overlapping phases, early-falling copies, cal gating, drivers |
+| clockgen | clockgen.spice | non-overlapping phases, early-falling copies, cal gating, drivers, 77 MOS |
 | bias | bias.spice | NMOS mirror of the bench current, VOCM divider |
 | integrator1, integrator2, bhiloop | same names | netlists of the blocks with their switches and capacitors |
 
@@ -83,49 +83,52 @@ only, fingers joined) with every other block from its schematic, and the
 source column says so; 'extracted' means the core alone, in its own
 configuration, and 'model' means the real-number model fitted to block
 simulations of that netlist at the same corner. All figures come from the
-clean-clone CI run of commit f223869 on 2026-12-24
-(build/signoff/bhiloop/spec/table.md and values.csv of that run). The
-figures of rows that the earlier run of 4b089b5 also had are the same within
-the last digit shown.
+clean-clone CI run of commit 7feb86a on 2026-12-25
+(build/signoff/bhiloop/spec/table.md and values.csv of that run).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| sndr_peak, 1 kHz tone, peak over 15 amplitudes | 80 dB min (stretch 86) | 80.30 | 81.03 | 79.59 (not met) | model | model |
-| dc_mean_error, +-0.4 of the reference | 1.0 % FS max | 0.0761 | 0.0806 | 0.0753 | schematic, core extracted | modulator |
-| model_agreement, decimated means at +-0.4 | 0.5 % FS max | 0.0492 | 0.0450 | 0.0526 | model against schematic, core extracted | agreement |
-| analog_power, avdd and dvdd | 0.6 mW max (tt) | 0.395 | - | - | schematic, core extracted | modulator |
-| charge_transfer_error, worst of -40/85 C and 1.08/1.32 V | 0.5 % max (stretch 0.2) | 0.0665 | 0.0557 | 0.0818 | schematic, core extracted | integrator |
-| ota_phase_margin, worst network and condition | 60 deg min | 67.2 | 69.8 | 64.5 | schematic, core extracted | stability |
-| cmfb_phase_margin, worst loop and condition | 45 deg min | 93.9 | 91.1 | 95.3 | schematic, core extracted | stability |
-| offset_untrimmed, worst of 8 samples | 15 mV max | 3.82 | 3.82 | 3.76 | schematic, core extracted | trim |
-| offset_trimmed, worst of 8 samples, code found by the controller | 0.5 mV max | 0.255 | 0.129 | 0.234 | schematic, core extracted | trim |
-| startup_cm_error, worst OTA | 20 mV max | 6.33 | 8.79 | 7.37 | schematic, core extracted | startup |
+| sndr_peak, 1 kHz tone, peak over 15 amplitudes | 80 dB min (stretch 86) | 80.08 | 81.09 | 79.58 (not met) | model | model |
+| dc_mean_error, +-0.4 of the reference | 1.0 % FS max | 0.0776 | 0.0818 | 0.0711 | schematic, core extracted | modulator |
+| model_agreement, decimated means at +-0.4 | 0.5 % FS max | 0.0450 | 0.0439 | 0.0408 | model against schematic, core extracted | modulator |
+| analog_power, avdd and dvdd | 0.6 mW max (tt) | 0.393 | - | - | schematic, core extracted | modulator |
+| charge_transfer_error, worst of -40/85 C and 1.08/1.32 V | 0.5 % max (stretch 0.2) | 0.0652 | 0.0543 | 0.0805 | schematic, core extracted | integrator |
+| ota_phase_margin, worst network and condition | 60 deg min | 67.1 | 69.7 | 64.5 | schematic, core extracted | stability |
+| cmfb_phase_margin, worst loop and condition | 45 deg min | 93.9 | 91.1 | 95.4 | schematic, core extracted | stability |
+| offset_untrimmed, worst of 8 samples | 15 mV max | 3.73 | 3.80 | 3.57 | schematic, core extracted | trim |
+| offset_trimmed, worst of 8 samples, code found by the controller | 0.5 mV max | 0.200 | 0.213 | 0.216 | schematic, core extracted | trim |
+| startup_cm_error, worst OTA | 20 mV max | 6.88 | 8.64 | 7.02 | schematic, core extracted | startup |
 | startup_bias_error | 2 % max | 0.0001 | 0.0001 | 0.0001 | schematic, core extracted | startup |
 | cmfb_settle_clock (own row, review R5) | clock 39 max | 24 | 22 | 26 | schematic, core extracted | modulator |
-| output_cm_ripple (own row) | 5 mV max | 2.20 | 2.11 | 2.10 | schematic, core extracted | modulator |
+| output_cm_ripple (own row) | 5 mV max | 2.33 | 2.12 | 2.22 | schematic, core extracted | modulator |
 | drive_overlap (own row, review N1) | 0 ns max | 0 | 0 | 0 | schematic, core extracted | modulator |
+| comparator_glitch_levels (own row, review N1) | 100 mV max | 0.005 | 0.005 | 0.009 | schematic | comparator |
+| dac_both_low_drives (own row, review N1) | 100 mV max | 0.002 | 0.0003 | 0.028 | schematic | refdac |
 | s1 common mode, phase 1 and 2 (own rows, review R2) | 0.25 to 0.35 V | 0.300 to 0.304 | 0.300 to 0.302 | 0.300 to 0.307 | schematic, core extracted | modulator |
-| s2 common mode, phase 1 and 2 (own rows, review R2) | 0.25 to 0.40 V | 0.315 to 0.318 | 0.314 | 0.314 to 0.324 | schematic, core extracted | modulator |
-| ota1_crossover (own row) | 25 MHz min | 28.7 | 25.9 | 32.3 | schematic, core extracted | stability |
+| s2 common mode, phase 1 and 2 (own rows, review R2) | 0.25 to 0.40 V | 0.315 to 0.318 | 0.313 to 0.313 | 0.314 to 0.324 | schematic, core extracted | modulator |
+| ota1_crossover (own row) | 25 MHz min | 28.7 | 25.8 | 32.3 | schematic, core extracted | stability |
 | ota2_crossover (own row) | 15 MHz min | 20.4 | 18.2 | 23.2 | schematic, core extracted | stability |
-| ota1_dc_gain (own row) | 66 dB min | 67.3 | 68.1 | 66.5 | schematic, core extracted | stability |
-| ota1 and ota2 output_cm_error (own rows) | 10 mV max | 7.22, 6.64 | 8.11, 5.68 | 7.05, 7.72 | schematic, core extracted | stability |
-| stability_held_levels (own row) | 3 mV max | 2.08 | 1.91 | 2.26 | schematic, core extracted | stability |
-| stability_settling (own row) | 1 mV max | 0.49 | 0.50 | 0.51 | schematic, core extracted | stability |
+| ota1_dc_gain (own row) | 66 dB min | 67.4 | 68.1 | 66.5 | schematic, core extracted | stability |
+| ota1 and ota2 output_cm_error (own rows) | 10 mV max | 7.87, 6.31 | 8.66, 5.38 | 7.65, 7.37 | schematic, core extracted | stability |
+| stability_held_levels (own row) | 3 mV max | 2.30 | 2.06 | 2.55 | schematic, core extracted | stability |
+| stability_settling (own row) | 1 mV max | 0.55 | 0.51 | 0.57 | schematic, core extracted | stability |
 | transfer_error of the drawn core, ideal phases (int1core) | 0.5 % max | 0.0262 | 0.0173 | 0.0393 | extracted | transfer |
 | area of the drawn core (int1core) | 62,000 um2 max | 60,383 | - | - | layout | bounding box in int1core |
 | LU.b tie distance and wide-metal spaces (int1core, own script) | 20 um, 0 | 4.96 um, 0 | - | - | layout | rules |
 | trim_logic_bench, failed checks | 0 max | 0 | - | - | RTL on the model | logic |
-| trim_logic_reset, unknown output bits after reset | 0 max | 0 | - | - | RTL | logic |
+| trim_logic_reset and trim_logic_reset_values (own row), unknown bits and wrong values after reset | 0 max | 0, 0 | - | - | RTL | logic |
 | trim_logic_route, violations after detailed routing | 0 max | 0 | - | - | routed controller | flow |
-| trim_logic setup and hold slack, slow corner, 5% derate | 0 ns min | 134.70, 0.394 | - | - | routed controller, extracted | flow |
-| trim_logic setup and hold slack, fast corner, 5% derate | 0 ns min | 134.93, 0.135 | - | - | routed controller, extracted | flow |
+| trim_logic setup and hold slack, slow corner, 5% derate | 0 ns min | 174.49, 0.394 | - | - | routed controller, extracted | flow |
+| trim_logic setup and hold slack, fast corner, 5% derate | 0 ns min | 175.09, 0.135 | - | - | routed controller, extracted | flow |
+| trim_logic slew, capacitance and fanout (own rows), pins over a limit | 0 max | 0, 0, 0 | - | - | routed controller, extracted | flow |
 
 Every corner's figures and the project's own rows are in the run's table,
-which CI prints. The trim bench takes each sample's offset and trim step
-from charge steps at codes 32 and 0, runs the trim controller on the model
-carrying those figures, and measures the offset again at the code that the
-controller found.
+which CI prints. The trim bench makes one transient a sample. It reads the
+sample's offset and trim step from charge steps at codes 32 and 0, pauses
+while the trim controller searches on the model carrying those figures,
+then reads the offset at the code that the controller found and once more
+at code 32. The two reads at code 32 differ by -13 to +41 uV over the 24 samples, which shows that
+every code of a sample runs on the same mismatch draw.
 
 The model's peak SNDR misses 80 dB at ff_hot and stands in
 signoff/pending. The 1/f noise of OTA1 sets it (Design failures, section
@@ -150,8 +153,11 @@ the core redrawn and every bench run again, which was not done.
 The whole modulator at 0.8 of full scale (review R10, `make corners`, outside
 CI) gave the figures below, from `signoff sim crossings/bhiloop.toml
 modulator_fs08 --corner CORNER` with the core extracted, all three corners
-run on commit 59faf88. The first ff_hot run, on 0e84864, had stopped with
-'timestep too small' (Design failures, section 18).
+run on commit 59faf88, before the clock generator, comparator and DAC were
+made leaner and the breakpoint grid was carried past the comparator's
+decision; they were not run again on this design. The first ff_hot run, on
+0e84864, had stopped with 'timestep too small' (Design failures, section
+18).
 
 | Corner | dc_error_pct at +-0.8 | x2_peak_v | power_mw |
 |---|---|---|---|
@@ -165,57 +171,61 @@ recorded in Crossed corners, section 3.
 ## 4. CPU and run time
 
 The benches run one ngspice thread each, with one option set written in each
-deck. The CPU of one run of each bench is given below, measured with
-/usr/bin/time around `signoff sim` (user time of all its ngspice runs,
-divided by their number), with other simulations sharing the 8 cores as
-noted, which adds some CPU to each.
+deck. The table below gives each bench's runs and the time of one run in the
+clean-clone CI run of commit 7feb86a (.ci/run with an empty HOME, 8 cores,
+nothing else running), read from the times of each run's files. CI keeps
+eight single-thread simulations running side by side on the 8 cores, which
+share their execution units, so a run there takes about twice its time
+alone (a 300-clock run about 20 minutes in CI against 10.0 alone).
 
-| Bench | Runs per corner in CI | CPU per run | Measured on |
-|---|---|---|---|
-| modulator (`make typ`) | 2 of 300 clocks, side by side | 14.9 min | 45c6cd7, tt, 7 other runs beside it |
-| integrator | 4 of 36 clocks | 2.0 min | 45c6cd7, ff_slow_passives, 6 other runs beside it |
-| stability | 4, each 21 clocks of the whole loop, then 12 held-phase loops | 3.6 min | 0e84864, crossed corners, 15 other runs beside it |
-| startup | 1 of 21.7 us (10 us ramp, then 60 clocks) | 7.7 to 8.7 min | 4b089b5, tt, ss_cold and ff_hot side by side |
-| trim | 8 samples of 3 runs of 12 clocks, and a search of the controller on the model | 3.0 min a sample | f223869, tt, 3 other runs beside it |
-| model | 2 step runs of 24 clocks, 1 comparator run, 1 noise run (21 clocks of the whole loop, two .noise sweeps), 15 model runs of 2^16 clocks | 6.4 min, 7.8 at ff_hot, with the core's extraction | before ff19639, tt and ff_hot, 3 other runs beside it |
-| agreement | the model bench's fit, 2 whole-loop runs of 300 clocks side by side, 2 model runs | 44 min | ff19639, tt, 4 other runs beside it |
-| logic | 18 searches of 131,458 clocks in Icarus, the reset test | 0.9 min | f223869, alone |
-| flow | synthesis, place and route and timing of the controller, 2 threads | 2.2 min | ff19639, alone |
-| clockgen, comparator, refdac (not in CI, no rows) | 1 each | 1.8, 1.8 and 0.9 min | 0e84864, crossed corners |
+| Bench | Runs per corner in CI | Time per run, tt, ss_cold, ff_hot |
+|---|---|---|
+| modulator (`make typ`) | 2 of 300 clocks side by side; the model fit (2 step runs of 24 clocks, 1 comparator run) beside them; 2 model runs | 20.1, 19.7, 20.0 min a 300-clock run; 2.9 min a step run |
+| integrator | 4 of 36 clocks | 3.3, 2.4, 2.4 min |
+| stability | 4, each 21 clocks of the whole loop, then 12 held-phase loops | 1.2, 1.1, 1.1 min |
+| startup | 1 of 21.7 us (10 us ramp, then 60 clocks) | 4.5, 4.5, 4.5 min |
+| trim | 8 samples, one transient of 28 clocks each, with the controller's search in its pause | 1.9, 2.0, 1.8 min a sample |
+| model | 2 step runs of 24 clocks, 1 comparator run, 1 noise run, 15 model runs of 2^16 clocks | 7.2, 7.6, 7.2 min for the bench, its runs side by side |
+| comparator, refdac | 1 each | 1.2 and 0.45 min |
+| logic | 20 searches of 131,458 clocks in Icarus, the reset test | 0.4 min for the bench, two runs side by side |
+| flow | synthesis, place and route and timing of the controller | 1.4 min, two threads |
 
-The fault stage runs the stability bench again at its 12 conditions under the
-planted OTA2 swap, the model bench at the three corners under the planted
+The fault stage runs the start-up bench again at three corners under the
+planted OTA2 swap, the model bench at three corners under the planted
 reference-switch fault, and the logic bench under the planted rounding
-wrap. The clean-clone CI run of commit f223869 (.ci/run with an empty HOME,
-8 cores, nothing else running) took 523 CPU minutes and 83.5 minutes of
-wall time, 61 of them in the benches and 20.7 in the fault stage, at 6.25
-cores on average, against aims of 240 CPU minutes and 50 minutes. The run of
-4b089b5, before the model, agreement, logic and flow benches, took 311 CPU
-minutes and 48 minutes. The agreement bench adds six whole-loop runs of 300
-clocks to the modulator bench's six (about 110 CPU minutes), and the planted
-reference-switch fault runs the model bench again at three corners. On a
-machine with two cores a run would take more than four hours, past CI's
-120-minute limit. Two aims are not met, and both stand in signoff/pending:
+wrap. The whole CI run took 218 CPU minutes and 35.3 minutes of wall
+time (/usr/bin/time around .ci/run), 26.0 of them in the benches and 8.4 in
+the fault stage, at 6.2 cores on average, against aims of 180 CPU minutes
+and 40 minutes. The clean-clone run of 1c7d780 had taken 540 CPU minutes
+and 88 minutes. The saving comes from the steps below.
 
-- `make typ` (two 300-clock runs at tt, side by side) takes 14.9 CPU
-  minutes a run against 8, 15.1 minutes of wall time. Three recorded
-  attempts did not reach 8: default tolerances with edge breakpoints (from
-  30 to about 18 CPU minutes), trtol 10 (9% less), and wider step ceilings
-  and charge tolerance, which changed the figures or stopped the run (Design
-  failures, section 4). What remains is PSP103 evaluation, about 5 us a
-  device and Newton iteration, for about 360 MOS and 1,600 to 1,900
-  iterations a clock; a third of the devices are the clock generator's.
-- CI's total CPU and wall time, for the same reason: 12 whole-loop runs of
-  300 clocks (modulator and agreement), 12 integrator runs, 3 start-up runs,
-  24 trim samples, 24 stability runs of the whole loop and 6 model fits. The breakpoints that keep Newton out of
-  the comparator's latch divergence (Design failures, sections 4, 18 and 20)
-  are part of the cost: the +0.4 modulator run at tt in the CI run of
-  b69c0d7 took 396 time points a clock, 283 of them in the 0.7 to 7.4 ns
-  after each clock edge where the breakpoints lie, because ngspice starts the
-  step after a breakpoint at first order and at a tenth of the shorter of the
-  last step and the gap to the next breakpoint. A clock generator and
-  comparator with fewer events in sequence after each edge, or a mend of the
-  divergence that lets the grid go, is where the next saving lies.
+| Step | What went | Measured |
+|---|---|---|
+| Agreement from the modulator bench | six whole-loop runs of 300 clocks a CI run, and three model fits with their noise runs | the agreement bench took 44 CPU minutes a corner (ff19639, tt) |
+| Stability bench at the default tolerances | half its CPU, margins within 0.06 deg at ff_hot (benches/stability.sp) | 336 against 672 CPU seconds for the four runs at ff_hot |
+| One trim transient a sample | two of three operating points and 9 of 38 clocks a sample | 1.41 against 2.55 CPU minutes a sample at tt |
+| Planted OTA2 swap on the start-up row | 12 stability runs of the fault stage, for 3 start-up runs | caught at all three corners, 544 to 641 mV against 20 mV |
+| Clock generator of 77 MOS, comparator and DAC of 23 and 22 | 51 of the whole loop's 363 MOS | see below |
+
+The whole loop now has 312 MOS (clock generator 77, comparator 23, DAC 22,
+OTA2 48, the core of integrator 1 64 after its fingers are joined, the trim
+array 60), and the +0.4 run at tt took 429 time points a clock. The grid
+that now reaches past the comparator's decision (Design failures, section
+24) added about 5% of Newton iterations. Two aims are not met, and both
+stand in signoff/pending:
+
+- A 300-clock run takes 10.0 CPU minutes against 8 (`make typ` alone at
+  7feb86a: 22.1 CPU minutes for the bench, 10.0 and 10.1 for its two runs,
+  10.2 minutes of wall time; 14.9 before). What remains is PSP103
+  evaluation, about 5 us a device and Newton iteration, at about 1,600
+  iterations a clock. A 40-clock diagnostic of the modulator deck at tt
+  without any breakpoint grid ran through on the new blocks with 12% fewer
+  iterations, and on the earlier clock generator it had stopped with
+  'timestep too small' after 24 clocks, so the grid is not the cost.
+- CI's total CPU, 218 minutes against 180; the 40-minute wall-time aim is
+  met. On a machine with two cores one run would take at least 110
+  minutes, close to CI's 120-minute limit. Six 300-clock runs a CI run
+  (modulator bench) and the 24 trim samples are the largest parts.
 
 ## 5. Use
 
@@ -227,7 +237,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that what failed is all in
 signoff/pending.
 
 ```
-make typ      # whole modulator at typical, 300 clocks at +0.4 and -0.4, sinc3 of 64
+make typ      # whole modulator at typical, 300 clocks at +0.4 and -0.4, sinc3 of 64, model beside it
 make test     # measurement and layout-rule tests (pytest); .ci/run calls this
 ```
 
@@ -241,18 +251,17 @@ core, sign it off, plot it), `make signoff` (both configurations), `make
 model` (model fit and long spectra at each corner, section 7), `make trim`
 (the trim controller on the model fitted at tt, inputs shorted, section 8),
 `make logic` (logic bench and reset test) and `make flow` (place and route
-of the controller). The model, logic and flow targets also need Icarus
+of the controller). The typ, corners, model, logic and flow targets also need Icarus
 Verilog, Yosys with read_slang and OpenROAD-flow-scripts (FLOW_HOME,
 /opt/orfs/flow by default).
 
 ## 6. Status
 
 Items not met are listed in signoff/pending, which CI prints: the model's
-peak SNDR at ff_hot, which OTA1's 1/f noise holds 0.4 dB under 80 dB
-(Design failures, section 21), the planted reference-switch fault, which
-drives the model's SNDR to 2 to 14 dB but aims at that same row, so
-signoff counts no catch while the row fails without it, and the two CPU
-aims of section 4. Design
+peak SNDR at ff_hot, which OTA1's 1/f noise holds under 80 dB (Design
+failures, section 21), the planted reference-switch fault, which drives the
+model's SNDR far down but aims at that same row, so signoff counts no catch
+while the row fails without it, and the two CPU aims of section 4. Design
 failures met so far, with cause and fix, are kept in Design failures, and
 the review findings with the tests that cover them in bhiloop design review
 of the plan; these records, Crossed corners and the datasheet are in doc/.
@@ -271,7 +280,7 @@ step per code, a white Gaussian sequence and 1/f noise, all from one seed.
 
 The parameters come from block simulations that the model bench runs at its
 corner on the netlists that signoff supplies, with the core of integrator 1
-from its extraction (benches/model_fit.py). They are listed below.
+from its extraction (model/model_fit.py). They are listed below.
 
 | Parameter | Block simulation | Fit |
 |---|---|---|
@@ -281,29 +290,29 @@ from its extraction (benches/model_fit.py). They are listed below.
 | comp_offset, comp_hyst | comparator alone, a staircase of 0.1 mV steps from -0.95 to +0.95 mV and back | thresholds up and down |
 | noise, flicker | .noise of integrator 1 in its held phases (bhiloop datasheet, section 6) | white floor and 1/f part of the phase-2 summing-node noise, noise across Cs1 in phase 1 |
 
-The fitted parameters of the clean-clone CI run of commit f223869 are
+The fitted parameters of the clean-clone CI run of commit 7feb86a are
 given below, in units of the reference (0.5 V) where no unit is given.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | a1 | 0.24969 | 0.24972 | 0.24965 |
-| a1_slope | -5.8e-5 | -1.08e-4 | -1.8e-5 |
-| a1_curve | -1.9e-5 | -1.85e-4 | -5.9e-5 |
-| pole1 | 0.999897 | 0.999895 | 0.999877 |
-| a2 | 0.49910 | 0.49896 | 0.49932 |
-| b2 | 0.24931 | 0.24925 | 0.24934 |
-| pole2 | 0.99946 | 0.99954 | 0.99931 |
-| offset at code 32 (mV) | 0.2185 | 0.2322 | 0.2060 |
+| a1_slope | -5.71e-05 | -0.000109 | -1.63e-05 |
+| a1_curve | -1.95e-05 | -0.000178 | -6.01e-05 |
+| pole1 | 0.999900 | 0.999896 | 0.999881 |
+| a2 | 0.49893 | 0.49884 | 0.49911 |
+| b2 | 0.24930 | 0.24926 | 0.24934 |
+| pole2 | 0.99946 | 0.99959 | 0.99932 |
+| offset at code 32 (mV) | 0.2200 | 0.2327 | 0.2089 |
 | trim step (mV per code) | 0.4743 | 0.4741 | 0.4745 |
-| comparator offset and hysteresis (mV) | 0 | 0 | 0 |
-| white noise per clock (uV rms) | 238.0 | 220.5 | 262.6 |
+| comparator offset and hysteresis (mV) | 0, 0 | 0, 0 | 0, 0 |
+| white noise per clock (uV rms) | 237.8 | 220.3 | 262.4 |
 | 1/f density at 1 kHz (nV/rtHz) | 359 | 321 | 382 |
 
-The largest residual of the integrator fits was 4.5e-5 of the reference a
+The largest residual of the integrator fits was 4.7e-5 of the reference a
 step. The comparator read no offset or hysteresis at the staircase's 0.1 mV
 resolution, as its devices carry no mismatch in these runs.
 
-The model bench (benches/model.py) writes the parameters to model.params in
+The model bench (model/model_bench.py) writes the parameters to model.params in
 its run folder, then runs a 1015.625 Hz tone (13 cycles in 2^16 clocks, the
 coherent tone nearest 1 kHz) for 2^16 clocks after 1024 start-up clocks at
 15 amplitudes from -80 to -0.5 dBFS. measure/spectrum.py windows each
@@ -311,11 +320,16 @@ record with a 4-term Blackman-Harris window and takes the SNDR over the
 10 kHz band, with the bins under the window's DC lobe and the tone's lobe
 given the mean of their neighbours, and the bench prints the peak as
 sndr_peak_db. The model sets no limit on the OTA outputs, so above the peak
-it shows the loop's own overload but not clipping. The agreement
-bench (benches/agreement.py) fits the same way, runs the model and the whole
-modulator on transistors at +0.4 and -0.4 of the reference for 300 clocks,
-decimates both with the modulator bench's sinc3 window, and prints the
-larger difference of the means as dc_agreement_pct.
+it shows the loop's own overload but not clipping.
+
+The modulator bench (benches/modulator.py) fits the model at its own corner
+from the same charge steps and comparator staircase, beside its two
+300-clock transistor runs at +0.4 and -0.4 of the reference. It leaves out
+the noise run and runs the model with its noise at zero, because the
+transistor transients are noiseless, and says so in its output. The model
+runs on the same inputs for 300 clocks, both bitstreams are decimated with
+the same sinc3 window, and the bench prints the larger difference of the
+means as dc_agreement_pct.
 
 ## 8. Trim controller
 
@@ -363,8 +377,11 @@ that the code holds for 512 clocks after done, and the search length. Inside
 must be exactly 0 or 63 (R11). In the stuck cases bs is held for the 100
 clocks before ready and 255 clocks after it, and a twin controller on a twin
 model with a clean bitstream must match every clock and window count (S1).
+At -14.70 mV the last trial of the successive approximation, at code 63,
+must be rejected, and with bs stuck high for the whole search every window
+must count 16384 and the code must end at 0 (review finding D9).
 
-The cases and their results in the clean-clone CI run of commit f223869
+The cases and their results in the clean-clone CI run of commit 7feb86a
 are given below. Every case passed, and the bench printed bench_failures = 0.
 
 | Case | Offset (mV) | Condition | Code | Residual (mV) | Clocks to done |
@@ -377,10 +394,12 @@ are given below. Every case passed, and the bench printed bench_failures = 0.
 | p21.5step, m21.5step | +-10.234 | between codes | 10, 53 | -0.238 | 131458 |
 | p14.9mV | 14.900 | near the end of the range | 1 | 0.144 | 131458 |
 | m14.9mV | -14.900 | near the end of the range | 63 | -0.144 | 98658 |
+| m14.70mV | -14.700 | last trial at code 63 rejected, then kept by rounding | 63 | 0.056 | 131458 |
 | p15.2mV, p20mV | 15.2, 20.0 | beyond the range | 0 | -0.032, 4.768 | 131458 |
 | m15.2mV, m20mV | -15.2, -20.0 | beyond the range | 63 | -0.444, -5.244 | 98658 |
 | stuck_high | -1.000 | bs stuck at 1 in start-up | 34 | -0.048 | 131458 |
 | stuck_low | 1.000 | bs stuck at 0 in start-up | 30 | 0.048 | 131458 |
+| stuck_all | 0 | bs stuck at 1 for the whole search | 0 | -15.232 | 131458 |
 | ready_drop | 3.300 | ready low for 50 clocks at edge 20000 | 25 | -0.032 | 131458 after the return |
 
 The planted fault trim_rounding_wrap, which lets the rounding step wrap from
@@ -389,17 +408,31 @@ five failed checks in each of the three cases that end at code 63.
 
 The reset test (rtl/tb/trim_reset_tb.sv, run by the same command) drives rst_n,
 ready and bs unknown or at random levels, asserts and releases reset between
-clock edges, and samples cal, trim and done bit by bit on 1322 clocks after
-reset, across ready toggles and into the first window.
+clock edges, and samples cal, trim and done bit by bit across ready toggles
+and into the first window. It counts unknown output bits
+(reset_unknown_outputs) and outputs off cal 1, trim 32 and done 0 in reset
+and on the two edges after each release (reset_value_errors). In one case
+ready is already high at the release, and the values must hold up to the
+first code change on edge 16660. Four deliberate bugs were put into copies
+of the controller outside the project and run on these benches: the code-63
+guard testing trim instead of the decided bit (4 failed checks), a ones
+counter one bit short (5), the cal reset value removed (22 failed checks and
+27 value errors) and the reset-release synchroniser removed (2 value errors).
 
 flow/run_flow.py runs the stock OpenROAD-flow-scripts flow of the ihp-sg13g2
 platform on the controller (flow/config.mk, 195.3125 ns clock, slow and fast
 Liberty corners, a 5% derate in flow/constraint.sdc) through detailed
 routing, then times the routed design with OpenSTA one corner at a time with
 its extracted parasitics, wire capacitance scaled by 1.12 at the slow corner
-and 0.88 at the fast one. In the CI run of f223869 it routed with no
-violation, and the worst slacks were 134.70 ns (setup) and 0.394 ns (hold)
-at the slow corner and 134.93 ns and 0.135 ns at the fast one. The
+and 0.88 at the fast one. A corner fails when OpenSTA reports a loaded net
+without parasitics, and the pins over Liberty's slew, capacitance and
+fanout limits are counted as figures with rows of the project's own. ready
+is bounded by one clock period (set_max_delay -ignore_clock_latency) with no
+hold check. The bs input delays are the shortest clock-to-bs delay that the
+modulator bench measured at ff_hot and the longest at ss_cold (5.498 and 10.964 ns, set as 5.0 and 11.5 ns). In
+the CI run of 7feb86a it routed with no violation, the worst slacks were
+174.49 ns (setup) and 0.394 ns (hold) at the slow
+corner and 175.09 ns and 0.135 ns at the fast one, and no pin passed a slew, capacitance or fanout limit. The
 controller has 67 flip-flops in about 490 cells on a die of 142 by 142 um.
 The RTL's uncounted clocks before each window (16) are a choice of the
 design: a new code reaches the registered bitstream about five clocks later,

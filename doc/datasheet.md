@@ -84,27 +84,28 @@ typical (tt) and largest figure over the three corners. Source says where a
 figure comes from: the model fitted to block simulations, the transistor
 netlists with the core of integrator 1 simulated from its extraction ("core
 extracted"), or the RTL and the routed controller. Every figure comes from
-the clean-clone CI run of commit f223869 on 2026-12-24. Min and max are taken over the corners and over the conditions
+the clean-clone CI run of commit 7feb86a on 2026-12-25. Min and max are taken over the corners and over the conditions
 or samples that each row names, and typ is the worst figure at tt.
 
 | Row | Condition | Min | Typ (tt) | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Peak SNDR, 1 kHz tone | worst corner | 79.59 (ff_hot) | 80.30 | 81.03 | 80 min (stretch 86) | dB | model | CI f223869 |
-| Decimated mean error, DC at +-0.4 | 300 clocks, sinc3 of 64 | 0.0753 | 0.0761 | 0.0806 | 1.0 max | % FS | schematic, core extracted | CI f223869 |
-| Model against transistor mean | DC at +-0.4 | 0.0450 | 0.0492 | 0.0526 | 0.5 max | % FS | model and schematic, core extracted | CI f223869 |
-| Charge-transfer error of integrator 1 | -40 and 85 C, 1.08 and 1.32 V | 0.0143 | 0.0665 | 0.0818 | 0.5 max (stretch 0.2) | % | schematic, core extracted | CI f223869 |
-| Offset after trim, code found by the controller | 8 mismatch samples | 0.0042 | 0.2545 | 0.2545 | 0.5 max | mV | schematic, core extracted | CI f223869 |
-| Offset before trim | 8 mismatch samples | 0.0052 | 3.822 | 3.822 | 15 max | mV | schematic, core extracted | CI f223869 |
-| OTA phase margin, worst feedback factor | -40 and 85 C, 1.08 and 1.32 V | 64.54 | 67.16 | 78.49 | 60 min | deg | schematic, core extracted | CI f223869 |
-| CMFB phase margin, worst loop | -40 and 85 C, 1.08 and 1.32 V | 91.14 | 93.93 | 96.40 | 45 min | deg | schematic, core extracted | CI f223869 |
-| Output common-mode error after a supply ramp | 10 us ramp | 6.33 | 6.33 | 8.79 | 20 max | mV | schematic, core extracted | CI f223869 |
-| Bias current error after a supply ramp | 10 us ramp | 0.0001 | 0.0001 | 0.0001 | 2 max | % | schematic, core extracted | CI f223869 |
-| Analog power, avdd and dvdd | tt, 1.2 V only | - | 0.395 | - | 0.6 max | mW | schematic, core extracted | CI f223869 |
-| Trim logic bench, failed checks | 18 cases | - | 0 | - | 0 max | | RTL on the model | CI f223869 |
-| Trim logic, unknown outputs after reset | | - | 0 | - | 0 max | | RTL | CI f223869 |
-| Trim logic, routing violations | | - | 0 | - | 0 max | | routed controller | CI f223869 |
-| Trim logic, setup slack, slow and fast corners | 5% derate | 134.70 | - | 134.93 | 0 min | ns | routed controller, extracted | CI f223869 |
-| Trim logic, hold slack, slow and fast corners | 5% derate | 0.135 | - | 0.394 | 0 min | ns | routed controller, extracted | CI f223869 |
+| Peak SNDR, 1 kHz tone | worst corner | 79.58 (ff_hot) | 80.08 | 81.09 | 80 min (stretch 86) | dB | model | CI 7feb86a |
+| Decimated mean error, DC at +-0.4 | 300 clocks, sinc3 of 64 | 0.0711 | 0.0776 | 0.0818 | 1.0 max | % FS | schematic, core extracted | CI 7feb86a |
+| Model against transistor mean | DC at +-0.4 | 0.0408 | 0.0450 | 0.0450 | 0.5 max | % FS | model and schematic, core extracted | CI 7feb86a |
+| Charge-transfer error of integrator 1 | -40 and 85 C, 1.08 and 1.32 V | 0.0134 | 0.0652 | 0.0805 | 0.5 max (stretch 0.2) | % | schematic, core extracted | CI 7feb86a |
+| Offset after trim, code found by the controller | 8 mismatch samples | 0.0011 | 0.2004 | 0.2156 | 0.5 max | mV | schematic, core extracted | CI 7feb86a |
+| Offset before trim | 8 mismatch samples | 0.1562 | 3.7282 | 3.7969 | 15 max | mV | schematic, core extracted | CI 7feb86a |
+| OTA phase margin, worst feedback factor | -40 and 85 C, 1.08 and 1.32 V | 64.50 | 67.09 | 78.38 | 60 min | deg | schematic, core extracted | CI 7feb86a |
+| CMFB phase margin, worst loop | -40 and 85 C, 1.08 and 1.32 V | 91.15 | 93.95 | 96.42 | 45 min | deg | schematic, core extracted | CI 7feb86a |
+| Output common-mode error after a supply ramp | 10 us ramp | 6.88 | 6.88 | 8.64 | 20 max | mV | schematic, core extracted | CI 7feb86a |
+| Bias current error after a supply ramp | 10 us ramp | 0.0001 | 0.0001 | 0.0001 | 2 max | % | schematic, core extracted | CI 7feb86a |
+| Analog power, avdd and dvdd | tt, 1.2 V only | - | 0.393 | - | 0.6 max | mW | schematic, core extracted | CI 7feb86a |
+| Trim logic bench, failed checks | 20 cases | - | 0 | - | 0 max | | RTL on the model | CI 7feb86a |
+| Trim logic, unknown outputs and wrong values after reset | | - | 0, 0 | - | 0 max | | RTL | CI 7feb86a |
+| Trim logic, routing violations | | - | 0 | - | 0 max | | routed controller | CI 7feb86a |
+| Trim logic, setup slack, slow and fast corners | 5% derate | 174.49 | - | 175.09 | 0 min | ns | routed controller, extracted | CI 7feb86a |
+| Trim logic, hold slack, slow and fast corners | 5% derate | 0.135 | - | 0.394 | 0 min | ns | routed controller, extracted | CI 7feb86a |
+| Trim logic, pins over slew, capacitance and fanout limits | both corners | - | 0 | - | 0 max | | routed controller, extracted | CI 7feb86a |
 
 The model's peak SNDR misses 80 dB at ff_hot by 0.4 dB. The 1/f noise of
 OTA1 sets it (section 6), and the row stands in signoff/pending.
@@ -147,15 +148,17 @@ high, is given below.
 | Windows | 6 of successive approximation, 2 of rounding (none above code 63) |
 | cal falls, done rises | edge 131458, 25.7 ms (98658, 19.3 ms, when the code is 63) |
 | Clock period in place and route | 195.3125 ns |
+| bs input delay after the rising edge, in place and route | 5.0 to 11.5 ns (5.498 ns at ff_hot to 10.964 ns at ss_cold, modulator bench) |
 
 The logic bench runs the controller on the model in Icarus with offsets of
 both signs planted near zero, between codes, near each end of the +-15 mV
-range and beyond it, with bs stuck during start-up and with a drop of
-ready. Inside the range the code left at most 0.242 mV, against 0.318 mV
+range and beyond it, with the last trial at code 63 rejected, with bs stuck
+during start-up or for the whole search and with a drop of ready. Inside the
+range the code left at most 0.242 mV, against 0.318 mV
 (half a step and the count error of one window). Beyond it the code ended at
 exactly 0 or 63. The cases are listed in the README, section 8. On the
 transistors, with each mismatch sample's offset and trim step, the
-controller's code left at most 0.255 mV (section 4).
+controller's code left at most 0.216 mV (section 4).
 
 ## 6. Noise
 

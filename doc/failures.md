@@ -563,7 +563,24 @@ at ss_cold. In the same 40-clock runs this cost 4.7% more Newton iterations
 at tt (64,164 against 61,280), and the runs at tt, ss_cold and ff_hot went
 through. The modulator bench prints the shortest and longest clock-to-bs
 delay at every corner (bs_delay_min_ns, bs_delay_max_ns), so a later delay
-shows where the grid must move. A diagnostic run of the same deck with no
+shows where the grid must move. In the 300-clock runs of the clean-clone CI
+run of 7feb86a, with the comparator's NOR latch, the latest change at
+ss_cold was 10.96 ns after the 50% point, 11.46 ns after the source's edge,
+so the window now ends 0.1 ns past bs and about 1 ns past the latch's
+decision, which bs follows by two inverters. A diagnostic run of the same deck with no
 grid at all, on the earlier clock generator, had stopped with 'timestep too
 small' at 4.69 us (24 clocks); on the new one it ran 40 clocks with 12%
 fewer iterations than with the grid.
+
+## 25. Glitch figure read as a unit slip
+
+The clean-clone CI run of d116bc2 failed the row dac_both_low_drives,
+although the bench had printed 0.028 mV at ff_hot against a 100 mV limit.
+The sign-off command takes a figure that lies some thousands of times under
+its limit for one printed in the wrong unit, and asks for the figure to be
+named as printed when it is right. The comparator's glitch figure (0.005 to
+0.009 mV) passed in the same run.
+
+Fix: both glitch figures are listed as printed in their benches' entries
+(as_printed), with a comment that gives the reason. The limits stay at
+100 mV.
