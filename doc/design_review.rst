@@ -287,10 +287,10 @@ core of integrator 1 were reviewed by reading them, by a clean-clone CI run,
 by the model's bitstreams analysed at tones, amplitudes and seeds that its
 bench does not use, by the kit's DRC decks run on the core, and by small
 deliberate bugs put into a copy of the controller. The table gives the
-findings on simulation cost and on the controller. D1 to D6, D11 and D13
-(noise, the model's limits, the core's drawing and the settling curve) are
-not built yet; the peak SNDR row that they bear on stands in
-signoff/pending.
+findings on simulation cost, on the controller and on how the documents
+state the peak SNDR. D1 to D6, D11 and D13 (noise, the model's limits, the
+core's drawing and the settling curve) are not built yet; the peak SNDR row
+that they bear on stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -370,3 +370,9 @@ signoff/pending.
      - minor
      - Corrected.
      - read against the netlists and the crossed-corner record.
+   * - D2, D3, D11
+     - Peak above the allowed 0.8 of the reference, 1/f noise counted only
+       above about 250 Hz, phase-2 noise without the trim array.
+     - serious
+     - Documents state the row as unmet at every corner.
+     - sndr_peak, signoff/pending.

@@ -331,10 +331,11 @@ def noise_budget(totals):
     """Input-referred noise of integrator 1 from the held-phase sweeps.
 
     Phase 1: the P-side voltage across Cs1, doubled in power for the
-    differential pair, is the charge that Cs1 samples. Phase 2: Cs1 leaves
-    the summing node at the end of the phase holding Cs1 times the node's
-    noise, so the differential summing-node noise is input-referred as it
-    stands; the output noise of the phase is not stored. The white parts are
+    differential pair, is the charge that Cs1 samples. Phase 2: the
+    differential summing-node noise is taken as input-referred; the output
+    noise of the phase is not stored. The trim array and r1's wiring leave
+    the node with Cs1, so the true figure is about an eighth higher
+    (bhiloop datasheet, section 6). The white parts are
     sampled once a clock and fold into the band as 1/OSR of their power. The
     excess over the white floor is 1/f noise, fitted as density^2 = K/f over
     1 kHz to 3 MHz; it is not sampled away, so the model injects it as 1/f.

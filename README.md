@@ -88,7 +88,7 @@ clean-clone CI run of commit 7feb86a on 2026-12-25
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| sndr_peak, 1 kHz tone, peak over 15 amplitudes | 80 dB min (stretch 86) | 80.08 | 81.09 | 79.58 (not met) | model | model |
+| sndr_peak, 1 kHz tone, the run's peak over 15 amplitudes to -0.5 dBFS, 2^16 clocks (not met at any corner on the datasheet's input range and noise band) | 80 dB min (stretch 86) | 80.08 | 81.09 | 79.58 | model | model |
 | dc_mean_error, +-0.4 of the reference | 1.0 % FS max | 0.0776 | 0.0818 | 0.0711 | schematic, core extracted | modulator |
 | model_agreement, decimated means at +-0.4 | 0.5 % FS max | 0.0450 | 0.0439 | 0.0408 | model against schematic, core extracted | modulator |
 | analog_power, avdd and dvdd | 0.6 mW max (tt) | 0.393 | - | - | schematic, core extracted | modulator |
@@ -130,10 +130,14 @@ then reads the offset at the code that the controller found and once more
 at code 32. The two reads at code 32 differ by -13 to +41 uV over the 24 samples, which shows that
 every code of a sample runs on the same mismatch draw.
 
-The model's peak SNDR misses 80 dB at ff_hot and stands in
-signoff/pending. The 1/f noise of OTA1 sets it (Design failures, section
-21). Three attempts are recorded below, each from `signoff sim` of the model
-bench.
+The sndr_peak row is not met at any corner on the datasheet's input range
+and noise band, and it stands in signoff/pending. The 79.58 dB at ff_hot,
+the only miss that signoff reads, is the run's peak, above 0.8 of the
+reference, on a 2^16-clock record. Such a record counts the 1/f noise only
+from about 250 Hz, and the phase-2 noise that the model injects leaves out
+the trim array's share (bhiloop datasheet, sections 4 and 6). The 1/f noise
+of OTA1 is most of the in-band noise (Design failures, section 21). Three
+attempts are recorded below, each from `signoff sim` of the model bench.
 
 | Attempt | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -258,8 +262,9 @@ Verilog, Yosys with read_slang and OpenROAD-flow-scripts (FLOW_HOME,
 ## 6. Status
 
 Items not met are listed in signoff/pending, which CI prints: the model's
-peak SNDR at ff_hot, which OTA1's 1/f noise holds under 80 dB (Design
-failures, section 21), the planted reference-switch fault, which drives the
+peak SNDR, not met at any corner on the datasheet's input range and noise
+band (79.58 dB at ff_hot is the run's peak, above 0.8 of the reference, on a
+2^16-clock record), the planted reference-switch fault, which drives the
 model's SNDR far down but aims at that same row, so signoff counts no catch
 while the row fails without it, and the two CPU aims of section 4. Design
 failures met so far, with cause and fix, are kept in Design failures, and
@@ -288,7 +293,7 @@ from its extraction (model/model_fit.py). They are listed below.
 | trim_step | the same at code 0 | offsets at codes 32 and 0 |
 | a2, b2, pole2 | x2 of the code-32 run | least squares of its 16 steps |
 | comp_offset, comp_hyst | comparator alone, a staircase of 0.1 mV steps from -0.95 to +0.95 mV and back | thresholds up and down |
-| noise, flicker | .noise of integrator 1 in its held phases (bhiloop datasheet, section 6) | white floor and 1/f part of the phase-2 summing-node noise, noise across Cs1 in phase 1 |
+| noise, flicker | .noise of integrator 1 in its held phases (bhiloop datasheet, section 6) | white floor and 1/f part of the phase-2 summing-node noise, about an eighth low because the trim array leaves the node with Cs1; noise across Cs1 in phase 1 |
 
 The fitted parameters of the clean-clone CI run of commit 7feb86a are
 given below, in units of the reference (0.5 V) where no unit is given.

@@ -89,7 +89,7 @@ or samples that each row names, and typ is the worst figure at tt.
 
 | Row | Condition | Min | Typ (tt) | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Peak SNDR, 1 kHz tone | worst corner | 79.58 (ff_hot) | 80.08 | 81.09 | 80 min (stretch 86) | dB | model | CI 7feb86a |
+| Peak SNDR, 1 kHz tone | worst corner, at the run's peak amplitude, 2^16 clocks | 79.58 (ff_hot) | 80.08 | 81.09 | 80 min (stretch 86) | dB | model | CI 7feb86a |
 | Decimated mean error, DC at +-0.4 | 300 clocks, sinc3 of 64 | 0.0711 | 0.0776 | 0.0818 | 1.0 max | % FS | schematic, core extracted | CI 7feb86a |
 | Model against transistor mean | DC at +-0.4 | 0.0408 | 0.0450 | 0.0450 | 0.5 max | % FS | model and schematic, core extracted | CI 7feb86a |
 | Charge-transfer error of integrator 1 | -40 and 85 C, 1.08 and 1.32 V | 0.0134 | 0.0652 | 0.0805 | 0.5 max (stretch 0.2) | % | schematic, core extracted | CI 7feb86a |
@@ -107,8 +107,14 @@ or samples that each row names, and typ is the worst figure at tt.
 | Trim logic, hold slack, slow and fast corners | 5% derate | 0.135 | - | 0.394 | 0 min | ns | routed controller, extracted | CI 7feb86a |
 | Trim logic, pins over slew, capacitance and fanout limits | both corners | - | 0 | - | 0 max | | routed controller, extracted | CI 7feb86a |
 
-The model's peak SNDR misses 80 dB at ff_hot by 0.4 dB. The 1/f noise of
-OTA1 sets it (section 6), and the row stands in signoff/pending.
+The peak SNDR row is not met at any corner under the conditions of sections
+3 and 6. The peak lies above the 0.8 of the reference that section 3 allows,
+the record counts the 1/f noise only from about 250 Hz, and the phase-2
+noise leaves out the trim array's share (section 6). The peak amplitude
+(sndr_peak_dbfs) of the 7feb86a run is not kept with the project.
+`make model` on the benches and model of commit e34788c read the same three
+peak SNDRs, each at -1 dBFS (0.89 of the reference) at tt, ss_cold and
+ff_hot. The row stands in signoff/pending.
 
 ## 5. Trim procedure and controller timing
 
@@ -166,15 +172,14 @@ ngspice has no periodic noise analysis, and its devices are silent in a
 transient, so the noise is an estimate from .noise of integrator 1 in its two
 held phases, at each corner, with the levels of the floating nodes taken from
 a settled clocked run. In phase 1 the voltage across Cs1 is the charge that
-Cs1 samples. In phase 2 the differential summing-node noise is what Cs1 takes
-away when it leaves the node, so it is input-referred as it stands. The white
-parts are sampled once a clock and fold into the band as 1/OSR of their
+Cs1 samples, and in phase 2 the differential summing-node noise is used. The
+white parts are sampled once a clock and fold into the band as 1/OSR of their
 power. The rest of the phase-2 noise follows 1/f up to about 300 kHz and is
 not sampled away. The model adds the white parts as one fixed-seed Gaussian
 sequence and the 1/f part as a sum of first-order sections at half-decade
 corners from 10 Hz to 1 MHz.
 
-The table below gives the input-referred noise over 1 Hz to 10 kHz.
+The table below gives these parts over 1 Hz to 10 kHz.
 
 | Part | Basis | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
@@ -183,6 +188,11 @@ The table below gives the input-referred noise over 1 Hz to 10 kHz.
 | 1/f, phase 2 | summing-node noise above the white floor, 1 Hz to 10 kHz | 34.48 | 30.77 | 36.66 | uV rms |
 | Total | | 37.55 | 33.72 | 40.16 | uV rms |
 | 1/f density at 1 kHz | | 359 | 321 | 382 | nV/rtHz |
+
+The phase-2 figures are the summing-node noise. The trim array and the
+wiring on Cs1's right plate leave the summing node with Cs1, so the
+input-referred phase-2 noise is about an eighth higher than given. The model
+injects these figures, so its SNDR reads about 1 dB high.
 
 These figures come from the model bench of the clean-clone CI run of commit
 f223869 (schematic with the core extracted).
